@@ -1,0 +1,6 @@
+package ifneeded gintar 0.1 [list apply {{dir} {
+    foreach part {options geometry netlist shunt} {
+        source [file join $dir $part.tcl]
+    }
+    package provide gintar 0.1
+}} $dir]

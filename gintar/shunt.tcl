@@ -1,0 +1,136 @@
+namespace eval gintar::shunt_rules {
+    variable sd 0.38           ;# source/drain length, Cnt.f on both sides of a 0.16 cut
+    variable cut 0.16          ;# Cnt.a
+    variable via 0.20          ;# Via1 and Via2 cut with border
+    variable finger_metal 0.26
+    variable endcap 0.20       ;# poly past Activ, Gat.c
+    variable bar_gap 0.25      ;# gate bar to Activ
+    variable bar 0.30
+    variable ring_gap 0.60     ;# Activ to p+ ring, kept under 1.1 um so the p-well reads back whole
+    variable bar_ring_gap 0.35
+    variable ring 0.50         ;# width of both tap rings
+    variable pring_nwell 0.62  ;# p+ tap to NWell inside ThickGateOx
+    variable ntap_enclosure 0.62  ;# NWell around the n+ tap, NW.e1
+}
+
+proc gintar::shunt {name args} {
+    set spec {
+        {w real 10 {0.3 50}}
+        {nf integer 10 {1 100}}
+        {l real 0.45 {0.45 10}}
+        {iso choice buried {buried}}
+        {ring choice closed {closed}}
+    }
+    set options [gintar::parse_options gintar::shunt $spec $args]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "gintar::shunt: cell name \"$name\" must start with a letter and hold only letters, digits and _"
+    }
+
+    gintar::new_cell $name
+    gintar::draw_shunt $options
+    gintar::save_cell $name
+    gintar::shunt_schematic $name $options
+    return $name
+}
+
+proc gintar::draw_shunt {options} {
+    namespace upvar ::gintar::shunt_rules sd sd cut cut via via finger_metal fm \
+        endcap endcap bar_gap bar_gap bar bar ring_gap ring_gap \
+        bar_ring_gap bar_ring_gap ring ring pring_nwell pring_nwell \
+        ntap_enclosure ntap_enclosure
+    set w [dict get $options w]
+    set nf [dict get $options nf]
+    set l [dict get $options l]
+    set pitch [expr {$sd + $l}]
+    set length [expr {($nf + 1) * $sd + $nf * $l}]
+    set bus [gintar::to_grid [expr {max(2.0, $w * $nf / 100.0)}]]
+
+    # DEVICE
+    gintar::rect hvndiff 0 0 $length $w
+    set bar_top [expr {-$bar_gap}]
+    set bar_bottom [expr {$bar_top - $bar}]
+    for {set gate 0} {$gate < $nf} {incr gate} {
+        set x [expr {$sd + $gate * $pitch}]
+        gintar::rect poly $x $bar_bottom [expr {$x + $l}] [expr {$w + $endcap}]
+    }
+    gintar::rect poly $sd $bar_bottom [expr {$length - $sd}] $bar_top
+
+    # SOURCE AND DRAIN FINGERS
+    set via_bottom 0.07
+    set via_top [expr {max($w - 0.07, $via_bottom + $via)}]
+    set metal_top [expr {$via_top + 0.05}]
+    set drain_bus [expr {max($w + $endcap, $metal_top) + 0.30}]
+    set source_bus [expr {$bar_bottom - 0.29}]
+    set half [expr {$fm / 2.0}]
+    for {set region 0} {$region <= $nf} {incr region} {
+        set xc [expr {$region * $pitch + $sd / 2.0}]
+        gintar::rect m1 [expr {$xc - $half}] 0.02 [expr {$xc + $half}] $metal_top
+        if {$region % 2} {
+            gintar::rect m2 [expr {$xc - $half}] 0.02 [expr {$xc + $half}] [expr {$drain_bus + 0.1}]
+        } else {
+            gintar::rect m2 [expr {$xc - $half}] [expr {$source_bus - 0.1}] [expr {$xc + $half}] $metal_top
+        }
+        gintar::rect hvndc [expr {$xc - $cut / 2}] 0.07 [expr {$xc + $cut / 2}] [expr {$w - 0.07}]
+        gintar::rect m2c [expr {$xc - $via / 2}] $via_bottom [expr {$xc + $via / 2}] $via_top
+    }
+    gintar::rect m2 0 $drain_bus $length [expr {$drain_bus + $bus}]
+    gintar::rect m2 0 [expr {$source_bus - $bus}] $length $source_bus
+
+    # GATE BAR AND LEAD
+    set bar_middle [expr {($bar_top + $bar_bottom) / 2.0}]
+    gintar::rect m1 [expr {$sd + 0.02}] [expr {$bar_middle - 0.13}] [expr {$length - $sd - 0.02}] [expr {$bar_middle + 0.13}]
+    gintar::rect pc [expr {$sd + 0.07}] [expr {$bar_middle - $cut / 2}] [expr {$length - $sd - 0.07}] [expr {$bar_middle + $cut / 2}]
+    set xg [expr {$pitch + $sd / 2.0}]
+    set lead_bottom [expr {$source_bus - $bus - 0.6}]
+    gintar::rect m2 [expr {$xg - 0.25}] [expr {$bar_middle - 0.15}] [expr {$xg + 0.25}] [expr {$bar_middle + 0.15}]
+    gintar::rect m3 [expr {$xg - 0.15}] $lead_bottom [expr {$xg + 0.15}] [expr {$bar_middle + 0.15}]
+    gintar::rect m2c [expr {$xg - $via / 2}] [expr {$bar_middle - $via / 2}] [expr {$xg + $via / 2}] [expr {$bar_middle + $via / 2}]
+    gintar::rect m3c [expr {$xg - $via / 2}] [expr {$bar_middle - $via / 2}] [expr {$xg + $via / 2}] [expr {$bar_middle + $via / 2}]
+
+    # P+ RING ON THE ISOLATED P-WELL
+    set px0 [expr {-$ring_gap - $ring}]
+    set py0 [expr {$bar_bottom - $bar_ring_gap - $ring}]
+    set px1 [expr {$length + $ring_gap + $ring}]
+    set py1 [expr {$w + $ring_gap + $ring}]
+    gintar::ring hvptap $px0 $py0 $px1 $py1 $ring
+    gintar::ring m1 $px0 $py0 $px1 $py1 $ring
+    gintar::ring_contacts hvptapc $px0 $py0 $px1 $py1 $ring $cut
+
+    # N+ RING ON THE ISOLATION WELL
+    set nx0 [expr {$px0 - $pring_nwell}]
+    set ny0 [expr {$py0 - $pring_nwell}]
+    set nx1 [expr {$px1 + $pring_nwell}]
+    set ny1 [expr {$py1 + $pring_nwell}]
+    set well_width [expr {2 * $ntap_enclosure + $ring}]
+    gintar::rect pwell $nx0 $ny0 $nx1 $ny1
+    gintar::ring nwell [expr {$nx0 - $well_width}] [expr {$ny0 - $well_width}] \
+        [expr {$nx1 + $well_width}] [expr {$ny1 + $well_width}] $well_width
+    set tx0 [expr {$nx0 - $ntap_enclosure - $ring}]
+    set ty0 [expr {$ny0 - $ntap_enclosure - $ring}]
+    set tx1 [expr {$nx1 + $ntap_enclosure + $ring}]
+    set ty1 [expr {$ny1 + $ntap_enclosure + $ring}]
+    gintar::ring hvntap $tx0 $ty0 $tx1 $ty1 $ring
+    gintar::ring m1 $tx0 $ty0 $tx1 $ty1 $ring
+    gintar::ring_contacts hvntapc $tx0 $ty0 $tx1 $ty1 $ring $cut
+
+    # BURIED LAYER
+    gintar::rect dnwell [expr {$nx0 - $well_width}] [expr {$ny0 - $well_width}] \
+        [expr {$nx1 + $well_width}] [expr {$ny1 + $well_width}]
+
+    # PORTS
+    gintar::pin line m2 0 $drain_bus $length [expr {$drain_bus + $bus}] 1 inout signal
+    gintar::pin gate m3 [expr {$xg - 0.15}] $lead_bottom [expr {$xg + 0.15}] [expr {$lead_bottom + 0.3}] 2 input signal
+    gintar::pin gnd m2 0 [expr {$source_bus - $bus}] $length $source_bus 3 inout ground
+    gintar::pin bulk m1 $px0 $py0 [expr {$px0 + $ring}] $py1 4 inout ground
+    gintar::pin well m1 $tx0 $ty0 [expr {$tx0 + $ring}] $ty1 5 inout power
+}
+
+proc gintar::shunt_schematic {name options} {
+    set w [dict get $options w]
+    set nf [dict get $options nf]
+    set l [dict get $options l]
+    set total [expr {$w * $nf}]
+    set title "$name: isolated sg13_hv_nmos shunt, $nf fingers of $w um, l = $l um"
+    set body [list "XM1 line gate gnd bulk sg13_hv_nmos w=[gintar::um $total] l=[gintar::um $l] ng=$nf"]
+    return [gintar::write_subckt $name {line gate gnd bulk well} $title $body]
+}
