@@ -43,7 +43,7 @@ proc gintar::draw_shunt {options} {
     set l [dict get $options l]
     set pitch [expr {$sd + $l}]
     set length [expr {($nf + 1) * $sd + $nf * $l}]
-    set bus [gintar::to_grid [expr {max(2.0, $w * $nf / 100.0)}]]
+    set bus [gintar::to_grid [expr {max(2.0, $w * $nf / 60.0)}]]
 
     # DEVICE
     gintar::rect hvndiff 0 0 $length $w
@@ -62,19 +62,27 @@ proc gintar::draw_shunt {options} {
     set drain_bus [expr {max($w + $endcap, $metal_top) + 0.30}]
     set source_bus [expr {$bar_bottom - 0.29}]
     set half [expr {$fm / 2.0}]
+    # Drain fingers carry Metal2 over their whole length. Source fingers stay
+    # on Metal1 and drop to Metal2 only at their lower end, which keeps the
+    # line to ground coupling between fingers about half as large.
     for {set region 0} {$region <= $nf} {incr region} {
         set xc [expr {$region * $pitch + $sd / 2.0}]
         gintar::rect m1 [expr {$xc - $half}] 0.02 [expr {$xc + $half}] $metal_top
+        gintar::rect hvndc [expr {$xc - $cut / 2}] 0.07 [expr {$xc + $cut / 2}] [expr {$w - 0.07}]
         if {$region % 2} {
             gintar::rect m2 [expr {$xc - $half}] 0.02 [expr {$xc + $half}] [expr {$drain_bus + 0.1}]
+            gintar::rect m2c [expr {$xc - $via / 2}] $via_bottom [expr {$xc + $via / 2}] $via_top
         } else {
-            gintar::rect m2 [expr {$xc - $half}] [expr {$source_bus - 0.1}] [expr {$xc + $half}] $metal_top
+            set stub_top [expr {$via_bottom + $via + 0.05}]
+            gintar::rect m2 [expr {$xc - $half}] [expr {$source_bus - 0.1}] [expr {$xc + $half}] $stub_top
+            gintar::rect m2c [expr {$xc - $via / 2}] $via_bottom [expr {$xc + $via / 2}] [expr {$via_bottom + $via}]
         }
-        gintar::rect hvndc [expr {$xc - $cut / 2}] 0.07 [expr {$xc + $cut / 2}] [expr {$w - 0.07}]
-        gintar::rect m2c [expr {$xc - $via / 2}] $via_bottom [expr {$xc + $via / 2}] $via_top
     }
-    gintar::rect m2 0 $drain_bus $length [expr {$drain_bus + $bus}]
-    gintar::rect m2 0 [expr {$source_bus - $bus}] $length $source_bus
+    foreach {bottom top} [list $drain_bus [expr {$drain_bus + $bus}] [expr {$source_bus - $bus}] $source_bus] {
+        gintar::rect m2 0 $bottom $length $top
+        gintar::rect m3 0 $bottom $length $top
+        gintar::rect m3c 0.1 [expr {$bottom + 0.1}] [expr {$length - 0.1}] [expr {$top - 0.1}]
+    }
 
     # GATE BAR AND LEAD
     set bar_middle [expr {($bar_top + $bar_bottom) / 2.0}]
@@ -83,9 +91,11 @@ proc gintar::draw_shunt {options} {
     set xg [expr {$pitch + $sd / 2.0}]
     set lead_bottom [expr {$source_bus - $bus - 0.6}]
     gintar::rect m2 [expr {$xg - 0.25}] [expr {$bar_middle - 0.15}] [expr {$xg + 0.25}] [expr {$bar_middle + 0.15}]
-    gintar::rect m3 [expr {$xg - 0.15}] $lead_bottom [expr {$xg + 0.15}] [expr {$bar_middle + 0.15}]
-    gintar::rect m2c [expr {$xg - $via / 2}] [expr {$bar_middle - $via / 2}] [expr {$xg + $via / 2}] [expr {$bar_middle + $via / 2}]
-    gintar::rect m3c [expr {$xg - $via / 2}] [expr {$bar_middle - $via / 2}] [expr {$xg + $via / 2}] [expr {$bar_middle + $via / 2}]
+    gintar::rect m3 [expr {$xg - 0.25}] [expr {$bar_middle - 0.15}] [expr {$xg + 0.25}] [expr {$bar_middle + 0.15}]
+    gintar::rect m4 [expr {$xg - 0.15}] $lead_bottom [expr {$xg + 0.15}] [expr {$bar_middle + 0.15}]
+    foreach cut_layer {m2c m3c via3} {
+        gintar::rect $cut_layer [expr {$xg - $via / 2}] [expr {$bar_middle - $via / 2}] [expr {$xg + $via / 2}] [expr {$bar_middle + $via / 2}]
+    }
 
     # P+ RING ON THE ISOLATED P-WELL
     set px0 [expr {-$ring_gap - $ring}]
@@ -119,7 +129,7 @@ proc gintar::draw_shunt {options} {
 
     # PORTS
     gintar::pin line m2 0 $drain_bus $length [expr {$drain_bus + $bus}] 1 inout signal
-    gintar::pin gate m3 [expr {$xg - 0.15}] $lead_bottom [expr {$xg + 0.15}] [expr {$lead_bottom + 0.3}] 2 input signal
+    gintar::pin gate m4 [expr {$xg - 0.15}] $lead_bottom [expr {$xg + 0.15}] [expr {$lead_bottom + 0.3}] 2 input signal
     gintar::pin gnd m2 0 [expr {$source_bus - $bus}] $length $source_bus 3 inout ground
     gintar::pin bulk m1 $px0 $py0 [expr {$px0 + $ring}] $py1 4 inout ground
     gintar::pin well m1 $tx0 $ty0 [expr {$tx0 + $ring}] $ty1 5 inout power
