@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan for the 5 GHz SPST shunt switch and its driver has been reviewed twice. The tables below list the findings of both reviews and what covers each of them. The first review worked concrete cases through the plan, mostly with ngspice runs on variants of the first-sizing deck (ideal inductors, kit device models). Its fixes are now part of the architecture. The second review was made from a reading of the plan and the specification, and nothing was simulated for it.
+
+A finding is covered by the test or run that must show the fault gone. Until that exists, the finding keeps its row in the pending list, and the row is named in the last column.
+
+First review
+------------
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In the pass state the gates were fed through 10 kohm and left floating. Each gate follows about half of the line swing, so the off devices conduct on the positive peaks and the 14 kohm bias feed cannot resupply the line. At steady state and 12 dBm the line falls from vdd to 0.03 to 0.1 V (tt), and P1dB is 14 to 15 dBm at tt, ff_hot and ff_cold. The earlier figure of 0.39 dB at 18 dBm came from a 3 to 6 ns window, which is 1/20 of the bias time constant.
+     - major
+     - Every gate is held at RF ground by a MIM to vss (1 to 4 pF) and fed through about 2 kohm. With 1 pF at tt the line holds 3.2 V and compression at 21 dBm is 0.04 dB. With 4 pF at ff_hot it holds 2.63 V and compression at 18 dBm is 0.01 dB. Small-signal loss rises by 0.06 to 0.1 dB. The p1db bench starts from the operating point, takes a point only once the line mean is steady, and prints the line DC, the ctl_b current and the peak Vds and Vgd (the architecture, sections Switch and Benches).
+     - p1db bench at ff_hot with a short and a 1 us window agreeing within 0.2 dB, and the self-biasing RC known-answer case in the bench tests. Not built, gintar:review:1.
+   * - 2
+     - Planted fault "line bias resistor shorted" with a normal driver. The centre tap then sees only the output resistance of the ctl_b buffer. A 2 um pmos adds 0.06 dB and a 10 um one adds 0.35 dB, against about 1.4 dB of margin to the 2.5 dB insertion loss row, so the fault is not caught. Sizing the driver up only to catch the fault was ruled out.
+     - major
+     - A MIM inside the switch holds the ctl_b node at RF ground beside the bias resistor, which keeps the impedance and noise of the driver off the line. With the resistor shorted the MIM lands on the centre tap and the loss rises to about 6 dB. With the resistor intact the loss is unchanged.
+     - Planted fault on spec:insertion_loss, run on the driver and the switch together. Not built, gintar:review:2 (fault row gintar:fault:rbias_short).
+   * - 3
+     - Centre tap opened inside the spiral cell. Magic extracts an inductor only as a whole device cell and ignores the inductor marker of the kit when it reads GDS. An open drawn inside the spiral cell is then invisible to LVS and to make pex, and the nets a, m and c merge when read from GDS. The capacitance of the spiral is not extracted either.
+     - major
+     - The spiral cell ends at the winding midpoint. The lead to M2 and the bias resistor is drawn in the assembly, where the fault opens it. Blocks are extracted from the .mag views with the spiral as a device subcell. The R and C of the spiral come from a Magic extraction of its metal alone and enter the lumped model as parameters (the architecture, section Spiral model).
+     - make pex shows inductor3 on three distinct nets with capacitance on each, and the planted fault on lvs. Not built, gintar:review:3 (fault row gintar:fault:centre_tap_open).
+   * - 4
+     - Isolation at ss_hot. Ron of a 300 um device rises from 4.66 ohm (tt) to 7.26 ohm (2.97 V, 125 C), and isolation falls from 38.5 to 32.0 dB before extraction. Strap resistance of 0.5 and 1 ohm per device brings it to 31.0 and 30.2 dB against the 30 dB row.
+     - major
+     - Devices are sized for isolation at ss_hot with an extraction allowance of 1 ohm per device, aiming at 35 dB there.
+     - sparams at ss_hot on the extracted netlist. Not built, gintar:review:4.
+   * - 5
+     - CI time. A settled 400 ns transient at 5.8 GHz takes 14 to 25 s with merged devices and 203 s with 90 separate fingers. Six power points at 7 corners then take 14 to 142 minutes before anything else runs, against a 60 minute limit on a machine that may have only 2 cores.
+     - major
+     - The fix of finding 1 keeps the line steady, so each power point needs only a short window after the operating point. The project's extracted netlist merges parallel fingers. The p1db bench takes a few points near compression, and the switching bench takes its final envelope from a short steady-state run. .ci/run prints the time of each stage against a 40 minute budget on 8 cores (the architecture, section CI time budget).
+     - Stage times printed by .ci/run. The wall time of each stage has been printed from the first commit, but the benches whose time it bounds are not built yet, gintar:review:5.
+   * - 6
+     - Stale builds. make signoff did not depend on make gds and make pex, and the layout faults named no build step. A patch to the drawing code would have been judged on the clean GDS and netlist that signoff copied, and would have passed.
+     - minor
+     - make signoff runs make gds and make pex first. Every layout fault has ``build = "make gds pex"``.
+     - Each layout fault reported as caught. make signoff already runs make gds and make pex first (Makefile). The layout faults that need ``build = "make gds pex"`` are not listed yet, gintar:review:6.
+   * - 7
+     - Return loss with the example spiral. Three turns, 160 um across and 8 um wide, give 1.73 to 1.91 nH by the current sheet expression, where the first sizing assumed about 1.1 to 1.4 nH. S11 is then -9.1 to -10.0 dB at tt and ff_cold with a Q of 10.
+     - minor
+     - The spiral is sized from the inductance that the sizing study requires. L, k and area are treated as one budget.
+     - sparams at ff_cold with the spiral model as drawn. Not built, gintar:review:7.
+   * - 8
+     - Driver static current. In the pass state the off devices leak up to 89 nA (ff_hot) into ctl_b through rbias, and this would be counted in the supply current of the driver.
+     - minor
+     - The quiescent bench measures the driver alone with its outputs unloaded. The leakage of the switch is reported apart, and the text of the row says so.
+     - Quiescent bench at ff_hot. Not built, gintar:review:8.
+   * - 9
+     - Halved-width fault. Halving only the middle device gives 31.1 dB at ss_hot, which passes.
+     - minor
+     - The fault halves the width shared by all three devices (22.7 dB with the first sizing). The corner at which each fault is caught is recorded below.
+     - Planted fault on spec:isolation. Not built, gintar:review:9 (fault row gintar:fault:halved_width).
+   * - 10
+     - Line bias gain. With floating gates, biasing the line cost loss (0.314 dB against 0.270 dB with the line at 0 V), so the reported gain can be negative.
+     - minor
+     - The figure is reported as measured, sign included. The row is a stretch row and gates nothing.
+     - linebias bench. Not built, gintar:review:10.
+
+The first review also found these points sound:
+
+- every junction is reverse biased at the DC operating points
+- either power-up order gives a valid state
+- the block to pass loss while the bias settles stays within 0.04 dB
+- with ideal edges, switching takes 2.7 ns to block and 11 ns to pass at tt, and 6.7 and 19.2 ns at ss_cold with the gate bypass
+- the level shifter needs a pull-down width ratio of about 8:1 to 9:1 at sf_cold
+- the area is near 0.1 mm2
+
+Second review
+-------------
+
+None of the second review's cases has been simulated. The figures are hand estimates from the plan and the SG13G2 process specification.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 28 8 26 18 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - 1
+     - Line bias at vdd. In the pass state at ff_cold (vdd 3.63 V) and 12 dBm, each off device sees about 4.9 V from drain to source and from drain to gate, and 6.1 V at 18 dBm. The SG13G2 process specification gives a minimum drain-source breakdown of 5.2 V for the isolated 3.3 V nmos (BVDSSNIHV045, W x L = 10 x 0.45 um). The input_p1db row judges only compression, so no check fails. The architecture (section Switch, Hazards) compares the peaks with the rating only in the datasheet.
+     - blocker (a device above breakdown)
+     - Bias the line near vdd/2 in the pass state, for example with a rhigh divider from ctl_b. Make the peak Vds and Vgd at 12 dBm, compared with the rating of the kit, a failing project check.
+     - The switch is not built. The case holds for the plan.
+     - Not built, gintar:review2:1.
+   * - 2
+     - Isolation is signed off without the resistance and inductance of the straps and ground. A shared coplanar ground of 30 pH between M1 and M3 (about 1.1 ohm at 5.85 GHz) alone limits isolation to about 29 dB, below the 30 dB row.
+     - major
+     - Put the strap and ground resistance and the partial inductances of the drawn ground, the straps and the centre tap lead into the netlist that the spec rows simulate. Give M1 and M3 separate ground returns.
+     - The switch is not built. The shunt primitive is already signed off with wire resistance extracted (parasitics "rc"). This covers the straps of the device itself but not the ground of the switch.
+     - Not built, gintar:review2:2.
+   * - 3
+     - The junctions of the isolation well (p-well to buried layer and buried layer to substrate) are in no simulated netlist, so the p-well floats only in simulation. A well of about 1,500 um2 at a few tenths of fF/um2 gives hundreds of fF, which is about 100 ohm at 5.5 GHz against the 10 kohm feed.
+     - major
+     - Add both well junctions, with drawn areas and perimeters, and a substrate resistance to the simulated netlist of the shunt.
+     - Open. The SG13G2 process specification gives junction capacitance only for source and drain diffusions, and not for p-well to nBuLay or nBuLay to substrate, so no value from the documents of the kit is at hand yet.
+     - Not built, gintar:review2:3 and gintar:shunt:well_junctions.
+   * - 4
+     - LVS of the switch reads the .mag view, while a KLayout step later adds EXTBlock and nSD for rhigh to the GDS. A missed nSD in one subcell turns rhigh into rppd (about 260 instead of 1,360 ohm per square). DRC still passes, and LVS on the .mag passes too.
+     - major
+     - A project check on the final GDS of the switch that every rhigh body in the .mag has its full layer set, and that their count equals the count in the netlist. A planted missing-nSD fault.
+     - The switch and rbias are not built.
+     - Not built, gintar:review2:4.
+   * - 5
+     - The series resistance in the spiral model has no temperature coefficient and no worst-case metal corner (wcs). Aluminium gains about 0.39 %/K, so a Q of 13 at 27 C becomes about 9.5 to 11 at ss_hot. The bench would still print 13 and spiral_q (min 12, stretch) would pass. Insertion loss at the hot corners would come out 0.1 to 0.3 dB too good.
+     - major
+     - Put the temperature coefficient and the worst sheet resistance into the model. Test Q at 27 C and 125 C against a hand calculation.
+     - The spiral is not built.
+     - Not built, gintar:review2:5.
+
+Corners at which faults are caught
+----------------------------------
+
+No planted fault is built yet, so no corner is recorded. The faults of the architecture (section Planted faults) are listed below with their pending rows. The corner of each will be entered here once its fault is reported as caught.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fault
+     - Must fail
+     - Caught at
+   * - Width shared by all three shunt devices halved
+     - spec:isolation
+     - not built, gintar:fault:halved_width
+   * - Centre tap lead opened in the assembly
+     - lvs and spec:isolation
+     - not built, gintar:fault:centre_tap_open
+   * - Line bias resistor shorted in the layout
+     - lvs and spec:insertion_loss
+     - not built, gintar:fault:rbias_short
+   * - p+ ring of a shunt opened
+     - guard ring check
+     - not built, gintar:fault:pring_open
+   * - Buried layer of a shunt removed
+     - guard ring check
+     - not built, gintar:fault:buried_layer_removed

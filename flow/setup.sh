@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Debian packages of the flow, then the tools that come with the machine
+set -euo pipefail
+
+packages="make python3 tcl"
+missing=""
+for package in $packages; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    if [ "$(id -u)" -ne 0 ]; then
+        echo "setup: install$missing (apt-get needs root)" >&2
+        exit 1
+    fi
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
+fi
+
+status=0
+for tool in magic netgen ngspice signoff; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "setup: $tool is not on PATH" >&2
+        status=1
+    fi
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2
+    status=1
+fi
+if ! "${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null; then
+    echo "setup: ${PYTHON_EXE:-python3} has no klayout module" >&2
+    status=1
+fi
+exit $status

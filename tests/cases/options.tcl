@@ -1,0 +1,65 @@
+# Option handling of gintar::shunt, run inside Magic by tests/test_package.py.
+# Prints one line per case: "ok NAME" or "not ok NAME: reason".
+lappend auto_path [file join $env(GINTAR_ROOT) gintar]
+package require gintar
+set gintar::mag_dir [file join $env(GINTAR_WORK) mag]
+set gintar::netlist_dir [file join $env(GINTAR_WORK) netlist]
+
+proc nothing_left {name} {
+    set left {}
+    if {[file exists [file join $gintar::mag_dir $name.mag]]} {lappend left "a .mag"}
+    if {[file exists [file join $gintar::netlist_dir $name.spice]]} {lappend left "a netlist"}
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {lappend left "a cell in Magic"}
+    return $left
+}
+
+# Each case must fail with a message holding every word in expected, and
+# must leave no view of the cell behind.
+proc refused {case expected args} {
+    set name bad_$case
+    if {![catch {gintar::shunt $name {*}$args} message]} {
+        puts "not ok $case: gintar::shunt $args was accepted"
+        return
+    }
+    foreach word $expected {
+        if {[string first $word $message] < 0} {
+            puts "not ok $case: message \"$message\" does not name \"$word\""
+            return
+        }
+    }
+    set left [nothing_left $name]
+    if {$left ne ""} {
+        puts "not ok $case: left [join $left {, }] behind"
+        return
+    }
+    puts "ok $case"
+}
+
+proc accepted {case args} {
+    if {[catch {gintar::shunt ok_$case {*}$args} message]} {
+        puts "not ok $case: $message"
+    } else {
+        puts "ok $case"
+    }
+}
+
+refused unknown_option {-width} -width 10
+refused missing_value {-nf {needs a value}} -w 10 -nf
+refused width_text {-w abc} -w abc
+refused width_nan {-w nan} -w nan
+refused width_below {-w 0.295 0.3 50} -w 0.295
+refused width_above {-w 50.005 0.3 50} -w 50.005
+refused width_off_grid {-w 0.333 grid} -w 0.333
+refused length_below {-l 0.445 0.45 10} -l 0.445
+refused length_above {-l 10.005 0.45 10} -l 10.005
+refused fingers_zero {-nf 0 1 100} -nf 0
+refused fingers_above {-nf 101 1 100} -nf 101
+refused fingers_fraction {-nf 2.5 {whole number}} -nf 2.5
+refused iso_word {-iso none buried} -iso none
+refused ring_word {-ring open closed} -ring open
+if {![catch {gintar::shunt 1x -w 1}]} {puts "not ok cell_name_direct: 1x was accepted"} else {puts "ok cell_name_direct"}
+
+accepted width_low_limit -w 0.3 -nf 1
+accepted width_high_limit -w 50 -nf 1
+accepted length_limits -w 1 -nf 1 -l 10
+accepted fingers_limit -w 0.3 -nf 100

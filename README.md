@@ -1,0 +1,89 @@
+# Gintar
+
+Gintar is a Tcl package for Magic that draws parameterised 3.3 V RF primitives on IHP SG13G2, and the blocks built from them: a reflective SPST shunt switch for the 5 GHz band and its 1.2 V to 3.3 V control driver. Every layout is drawn by the package with Magic's paint, box and label commands. No kit generator is called and no kit cell is copied. Each primitive writes its schematic subcircuit from the option values by code that never reads the drawn geometry, so a drawing fault shows up in LVS.
+
+Today the package draws the isolated shunt device. The spiral, the bias resistor, the DC block, the level shifter and both blocks are still open, and `signoff/pending` lists every part of the specification that is not built or not met.
+
+## Quick start
+
+On a fresh machine of the project's kind, from the repository root:
+
+| what | command |
+|---|---|
+| set-up and the main job (layout, views, sign-off) | `make setup signoff` |
+| set-up and every test (own tests, then sign-off) | `make setup test` |
+
+CI runs `.ci/run`, which calls `make setup` and `make test` and then prints the open items and the wall time of each stage.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the kit's tech | drawing, GDS and LEF |
+| KLayout Python module (`$PYTHON_EXE`) | adding the resistor layers Magic leaves out, tests |
+| ngspice 45 | benches |
+| netgen | LVS, inside signoff |
+| signoff | the project's sign-off |
+| IHP SG13G2 in `$PDK_ROOT` | models, rules, Magic tech |
+
+`make setup` installs the Debian packages the flow uses (make, python3, tcl) and stops with a message when a tool that comes with the machine is missing. No Python package beyond the standard library and the KLayout module is used yet.
+
+signoff is the sign-off of this project. A design is signed off only when the last line of `signoff run` on its configuration is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+## Using the package in Magic
+
+Start Magic with the kit's tech and load the package:
+
+```
+PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+% lappend auto_path /path/to/gintar/gintar
+% package require gintar
+% gintar::shunt sw2 -w 40 -nf 10 -iso buried -ring closed
+```
+
+The call draws cell `sw2` into the open session, saves it to `gintar::mag_dir` (default `build/mag`) and writes its subcircuit to `gintar::netlist_dir` (default `build/netlist`). `gintar::write_views sw2` writes its GDS and LEF to `build/gds` and `build/lef`. Options are checked before anything is drawn. An unknown option, a missing value, a word where a number belongs, a value off the 5 nm grid or outside the range below ends in a Tcl error that names the option, and no cell or file is left behind.
+
+### gintar::shunt
+
+An sg13_hv_nmos in an isolated p-well over the n-buried layer, with a closed p+ ring on the p-well and a closed n+ ring on the n-well that contacts the isolation well.
+
+| option | meaning | default | range |
+|---|---|---|---|
+| -w | width of one finger, um | 10 | 0.3 to 50 |
+| -nf | number of fingers | 10 | 1 to 100 |
+| -l | gate length, um | 0.45 | 0.45 to 10 |
+| -iso | isolation | buried | buried |
+| -ring | p-well ring | closed | closed |
+
+The kit's models are characterised on fingers up to 10 um wide (process specification, section on effective channel width). Wider fingers are drawn for the package's example call but are outside that range, and the switch uses 10 um fingers.
+
+| port | layer | net |
+|---|---|---|
+| line | Metal2 and Metal3 bus above the device | drains |
+| gate | Metal4 lead below the source bus | gates |
+| gnd | Metal2 and Metal3 bus below the device | sources |
+| bulk | Metal1 on the p+ ring | isolated p-well |
+| well | Metal1 on the n+ ring | n-well and buried layer |
+
+Drain fingers are strapped on Metal1 and Metal2 to the upper bus. Source fingers stay on Metal1 and drop to Metal2 only at their lower end, which halves the line to ground coupling between fingers. Both buses are one sixtieth of the total width wide (at least 2 um).
+
+## Layout
+
+| path | holds |
+|---|---|
+| gintar/ | the package: pkgIndex.tcl, option parsing, geometry, schematic writer, one file per primitive |
+| designs/ | design scripts (primitives.tcl draws the shunt variants) |
+| flow/ | Magic batch runner, the KLayout layer step, set-up and stage timing |
+| benches/ | ngspice decks and their post-processing |
+| signoff/ | configurations, the locked limits copied unchanged, pending |
+| doc/ | design_review.rst |
+| tests/ | own tests (`tests/run.py`), inputs in tests/cases |
+
+Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um. Extraction cannot see a missing guard ring or buried layer, so LVS alone does not prove the shunt's isolation. The check for that is still open (`gintar:guard_ring:check`).
+
+## Sign-off configurations
+
+| configuration | cells | state |
+|---|---|---|
+| signoff/primitives.toml | sw2, shunt300 (the switch's device) | drc, lvs, pex with wire resistance, lef, spec |
+| signoff/spst.toml | gintar_spst, gintar_lshift | not drawn, every row open |
