@@ -80,7 +80,7 @@ The first review also found these points sound:
 Second review
 -------------
 
-None of the second review's cases has been simulated. The figures are hand estimates from the plan and the SG13G2 process specification.
+The second review's figures are hand estimates from the plan and the SG13G2 process specification. Case 1 was also run on one device, since the switch is not drawn yet. The deck tests/cases/offstress_12dbm.sp places the shunt300 schematic in the off state on a 50 ohm through line biased at vdd, with 4 pF blocks, at ff_cold (3.63 V, -40 C). After 500 ns it gives a peak Vds and Vgd of 4.80 V at 12 dBm and 6.01 V at 18 dBm, and the p-well, fed through 10 kohm, swings from -0.25 to 0.32 V at 12 dBm and from -0.51 to 0.62 V at 18 dBm.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -96,7 +96,7 @@ None of the second review's cases has been simulated. The figures are hand estim
      - Line bias at vdd. In the pass state at ff_cold (vdd 3.63 V) and 12 dBm, each off device sees about 4.9 V from drain to source and from drain to gate, and 6.1 V at 18 dBm. The SG13G2 process specification gives a minimum drain-source breakdown of 5.2 V for the isolated 3.3 V nmos (BVDSSNIHV045, W x L = 10 x 0.45 um). The input_p1db row judges only compression, so no check fails. The architecture (section Switch, Hazards) compares the peaks with the rating only in the datasheet.
      - blocker (a device above breakdown)
      - Bias the line near vdd/2 in the pass state, for example with a rhigh divider from ctl_b. Make the peak Vds and Vgd at 12 dBm, compared with the rating of the kit, a failing project check.
-     - The switch is not built. The case holds for the plan.
+     - The switch is not built. The case holds for the plan: the one-device run above gives 4.80 V at 12 dBm, above the 3.63 V supply, and 6.01 V at 18 dBm, above the 5.2 V breakdown.
      - Not built, gintar:review2:1.
    * - 2
      - Isolation is signed off without the resistance and inductance of the straps and ground. A shared coplanar ground of 30 pH between M1 and M3 (about 1.1 ohm at 5.85 GHz) alone limits isolation to about 29 dB, below the 30 dB row.
