@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for the 5 GHz SPST shunt switch and its driver has been reviewed twice. The tables below list the findings of both reviews and what covers each of them. The first review worked concrete cases through the plan, mostly with ngspice runs on variants of the first-sizing deck (ideal inductors, kit device models). Its fixes are now part of the architecture. The second review was made from a reading of the plan and the specification, and nothing was simulated for it.
+Two reviews of the plan for the 5 GHz SPST shunt switch and its driver are recorded here. The tables below list the findings of both reviews and what covers each of them. The first review worked concrete cases through the plan, mostly with ngspice runs on variants of the first-sizing deck (ideal inductors, kit device models). Its fixes are now part of the architecture. The second review was made from a reading of the plan and the specification, without simulation.
 
 A finding is covered by the test or run that must show the fault gone. Until that exists, the finding keeps its row in the pending list, and the row is named in the last column.
 
@@ -30,7 +30,7 @@ First review
    * - 3
      - Centre tap opened inside the spiral cell. Magic extracts an inductor only as a whole device cell and ignores the inductor marker of the kit when it reads GDS. An open drawn inside the spiral cell is then invisible to LVS and to make pex, and the nets a, m and c merge when read from GDS. The capacitance of the spiral is not extracted either.
      - major
-     - The spiral cell ends at the winding midpoint. The lead to M2 and the bias resistor is drawn in the assembly, where the fault opens it. Blocks are extracted from the .mag views with the spiral as a device subcell. The R and C of the spiral come from a Magic extraction of its metal alone and enter the lumped model as parameters (the architecture, section Spiral model).
+     - The spiral cell ends at the winding midpoint. The centre tap lead to M2 and the bias resistor is drawn in the assembly, where the fault opens it. Blocks are extracted from the .mag views with the spiral as a device subcell. The R and C of the spiral come from a Magic extraction of its metal alone and enter the lumped model as parameters (the architecture, section Spiral model).
      - make pex shows inductor3 on three distinct nets with capacitance on each, and the planted fault on lvs. Not built, gintar:review:3 (fault row gintar:fault:centre_tap_open).
    * - 4
      - Isolation at ss_hot. Ron of a 300 um device rises from 4.66 ohm (tt) to 7.26 ohm (2.97 V, 125 C), and isolation falls from 38.5 to 32.0 dB before extraction. Strap resistance of 0.5 and 1 ohm per device brings it to 31.0 and 30.2 dB against the 30 dB row.

@@ -43,6 +43,13 @@ proc gintar::ring_contacts {layer x0 y0 x1 y1 width cut} {
     gintar::rect $layer [expr {$c - $cut}] [expr {$y0 + $corner}] $c [expr {$y1 - $corner}]
 }
 
+# Diffusion ring with Metal1 over it and a row of cuts along each side
+proc gintar::tap_ring {diffusion contact x0 y0 x1 y1 width cut} {
+    gintar::ring $diffusion $x0 $y0 $x1 $y1 $width
+    gintar::ring m1 $x0 $y0 $x1 $y1 $width
+    gintar::ring_contacts $contact $x0 $y0 $x1 $y1 $width $cut
+}
+
 proc gintar::pin {name layer x0 y0 x1 y1 index direction use} {
     gintar::set_box $x0 $y0 $x1 $y1
     label $name c $layer

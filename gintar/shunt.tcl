@@ -102,9 +102,7 @@ proc gintar::draw_shunt {options} {
     set py0 [expr {$bar_bottom - $bar_ring_gap - $ring}]
     set px1 [expr {$length + $ring_gap + $ring}]
     set py1 [expr {$w + $ring_gap + $ring}]
-    gintar::ring hvptap $px0 $py0 $px1 $py1 $ring
-    gintar::ring m1 $px0 $py0 $px1 $py1 $ring
-    gintar::ring_contacts hvptapc $px0 $py0 $px1 $py1 $ring $cut
+    gintar::tap_ring hvptap hvptapc $px0 $py0 $px1 $py1 $ring $cut
 
     # N+ RING ON THE ISOLATION WELL
     set nx0 [expr {$px0 - $pring_nwell}]
@@ -119,9 +117,7 @@ proc gintar::draw_shunt {options} {
     set ty0 [expr {$ny0 - $ntap_enclosure - $ring}]
     set tx1 [expr {$nx1 + $ntap_enclosure + $ring}]
     set ty1 [expr {$ny1 + $ntap_enclosure + $ring}]
-    gintar::ring hvntap $tx0 $ty0 $tx1 $ty1 $ring
-    gintar::ring m1 $tx0 $ty0 $tx1 $ty1 $ring
-    gintar::ring_contacts hvntapc $tx0 $ty0 $tx1 $ty1 $ring $cut
+    gintar::tap_ring hvntap hvntapc $tx0 $ty0 $tx1 $ty1 $ring $cut
 
     # BURIED LAYER
     gintar::rect dnwell [expr {$nx0 - $well_width}] [expr {$ny0 - $well_width}] \
