@@ -58,7 +58,7 @@ proc gintar::draw_shunt {options} {
     # SOURCE AND DRAIN FINGERS
     set via_bottom 0.07
     set via_top [expr {max($w - 0.07, $via_bottom + $via)}]
-    set metal_top [expr {$via_top + 0.05}]
+    set metal_top [expr {max($via_top + 0.05, 0.37)}]   ;# M1.d area on narrow fingers
     set drain_bus [expr {max($w + $endcap, $metal_top) + 0.30}]
     set source_bus [expr {$bar_bottom - 0.29}]
     set half [expr {$fm / 2.0}]
@@ -86,9 +86,12 @@ proc gintar::draw_shunt {options} {
 
     # GATE BAR AND LEAD
     set bar_middle [expr {($bar_top + $bar_bottom) / 2.0}]
-    gintar::rect m1 [expr {$sd + 0.02}] [expr {$bar_middle - 0.13}] [expr {$length - $sd - 0.02}] [expr {$bar_middle + 0.13}]
-    gintar::rect pc [expr {$sd + 0.07}] [expr {$bar_middle - $cut / 2}] [expr {$length - $sd - 0.07}] [expr {$bar_middle + $cut / 2}]
+    # The gate is taken out under the first drain finger, which lies past the
+    # gate bar when there is a single finger, so the bar's Metal1 reaches it.
     set xg [expr {$pitch + $sd / 2.0}]
+    set bar_metal_end [expr {max($length - $sd - 0.02, $xg + 0.3)}]
+    gintar::rect m1 [expr {$sd + 0.02}] [expr {$bar_middle - 0.13}] $bar_metal_end [expr {$bar_middle + 0.13}]
+    gintar::rect pc [expr {$sd + 0.07}] [expr {$bar_middle - $cut / 2}] [expr {$length - $sd - 0.07}] [expr {$bar_middle + $cut / 2}]
     set lead_bottom [expr {$source_bus - $bus - 0.6}]
     gintar::rect m2 [expr {$xg - 0.25}] [expr {$bar_middle - 0.15}] [expr {$xg + 0.25}] [expr {$bar_middle + 0.15}]
     gintar::rect m3 [expr {$xg - 0.25}] [expr {$bar_middle - 0.15}] [expr {$xg + 0.25}] [expr {$bar_middle + 0.15}]
