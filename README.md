@@ -85,5 +85,17 @@ Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_la
 
 | configuration | cells | state |
 |---|---|---|
-| signoff/primitives.toml | sw2, shunt300 (the switch's device) | drc, lvs, pex with wire resistance, lef, spec |
+| signoff/primitives.toml | the shunt variants below | drc, lvs, pex with wire resistance, lef, spec |
 | signoff/spst.toml | gintar_spst, gintar_lshift | not drawn, every row open |
+
+The shunt variants drawn by designs/primitives.tcl:
+
+| cell | options | why |
+|---|---|---|
+| sw2 | -w 40 -nf 10 | the package's example call |
+| shunt300 | -w 10 -nf 30 | the switch's first device size (300 um), `[vars] shunt` |
+| shunt_min | -w 0.3 -nf 1 | smallest finger, single finger |
+| shunt_long | -w 1 -nf 3 -l 10 | longest gate, odd finger count |
+| shunt_many | -w 0.5 -nf 100 | most fingers |
+
+Only shunt300 has a bench (benches/shunt.sp). It prints Ron from the operating point at full gate drive, and Coff from the imaginary part of the drain admittance at 5.5 GHz with the gate at RF ground, the p-well floated through 10 kohm and the drain at vdd. The extracted netlist carries wire resistance (`parasitics = "rc"`), so the straps and buses are part of Ron.
