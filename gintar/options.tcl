@@ -17,6 +17,7 @@ proc gintar::parse_options {command spec arguments} {
         lappend names $name
     }
 
+    set given {}
     set count [llength $arguments]
     for {set index 0} {$index < $count} {incr index} {
         set option [lindex $arguments $index]
@@ -27,6 +28,10 @@ proc gintar::parse_options {command spec arguments} {
         if {$index + 1 >= $count} {
             error "$command: option -$name needs a value"
         }
+        if {[lsearch -exact $given $name] >= 0} {
+            error "$command: option -$name is given twice"
+        }
+        lappend given $name
         incr index
         dict set values $name [lindex $arguments $index]
     }

@@ -55,6 +55,7 @@ refused length_above {-l 10.005 0.45 10} -l 10.005
 refused fingers_zero {-nf 0 1 100} -nf 0
 refused fingers_above {-nf 101 1 100} -nf 101
 refused fingers_fraction {-nf 2.5 {whole number}} -nf 2.5
+refused repeated {-w twice} -w 10 -nf 2 -w 5
 refused iso_word {-iso none buried} -iso none
 refused ring_word {-ring open closed} -ring open
 if {![catch {gintar::shunt 1x -w 1}]} {puts "not ok cell_name_direct: 1x was accepted"} else {puts "ok cell_name_direct"}
