@@ -108,7 +108,7 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - The junctions of the isolation well (p-well to buried layer and buried layer to substrate) are in no simulated netlist, so the p-well floats only in simulation. A well of about 1,500 um2 at a few tenths of fF/um2 gives hundreds of fF, which is about 100 ohm at 5.5 GHz against the 10 kohm feed.
      - major
      - Add both well junctions, with drawn areas and perimeters, and a substrate resistance to the simulated netlist of the shunt.
-     - Open. The SG13G2 process specification gives junction capacitance only for source and drain diffusions, and not for p-well to nBuLay or nBuLay to substrate, so no value from the documents of the kit is at hand yet.
+     - Open. The process specification gives junction capacitance only for source and drain diffusions, but the kit's diode library models both junctions (dpwdnw, ddnwpsub and their sum isolbox). With both added to the shunt bench for shunt300's drawn wells (p-well 394.6 um2 and 84.9 um, buried layer 554.5 um2 and 98.8 um) and the well held at vdd, Ron times Coff at ss_hot rose from 972.8 to 997.3 fs, against the 1000 fs row. These models need a nodeset on every well node: without one ngspice settles at a p-well near -6.2 V (tests/cases/isolbox_op.sp), and with the well fed through 10 kohm the run gave a well at 6.6 V and a useless figure. The junctions stay out of the signed-off bench until the well feed of the switch is settled.
      - Not built, gintar:review2:3 and gintar:shunt:well_junctions.
    * - 4
      - LVS of the switch reads the .mag view, while a KLayout step later adds EXTBlock and nSD for rhigh to the GDS. A missed nSD in one subcell turns rhigh into rppd (about 260 instead of 1,360 ohm per square). DRC still passes, and LVS on the .mag passes too.
