@@ -56,6 +56,7 @@ proc gintar::check_value {command name kind limits value} {
             if {![regexp {^[+]?[0-9]+$} $value]} {
                 error "$command: -$name is \"$value\", not a whole number (allowed [lindex $limits 0] to [lindex $limits 1])"
             }
+            set value [scan $value %d]
         }
         real {
             if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value]} {

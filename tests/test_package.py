@@ -9,7 +9,7 @@ def test_options_refused_and_accepted(work):
     assert result.returncode == 0, result.stderr[-2000:]
     lines = [line for line in result.stdout.splitlines() if re.match(r"(not )?ok ", line)]
     failures = [line for line in lines if line.startswith("not ok")]
-    assert len(lines) == 20, f"expected 20 cases, saw {len(lines)}"
+    assert len(lines) == 21, f"expected 21 cases, saw {len(lines)}"
     assert not failures, "\n".join(failures)
 
 

@@ -64,3 +64,4 @@ accepted width_low_limit -w 0.3 -nf 1
 accepted width_high_limit -w 50 -nf 1
 accepted length_limits -w 1 -nf 1 -l 10
 accepted fingers_limit -w 0.3 -nf 100
+accepted fingers_leading_zero -w 1 -nf 08
