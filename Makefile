@@ -31,7 +31,9 @@ pex:
 	@echo "pex: no block needs the project's own extracted netlist yet"
 
 lvs spec: gds pex
-	for config in $(CONFIGS); do signoff run signoff/$$config.toml --only $@ || exit 1; done
+	status=0; \
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml --only $@ || status=1; done; \
+	exit $$status
 
 signoff: gds pex
 	status=0; \

@@ -2,7 +2,7 @@
 # Debian packages of the flow, then the tools that come with the machine
 set -euo pipefail
 
-packages="make python3 tcl"
+packages="make python3"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"

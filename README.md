@@ -26,7 +26,7 @@ CI runs `.ci/run`, which calls `make setup` and `make test` and then prints the 
 | signoff | the project's sign-off |
 | IHP SG13G2 in `$PDK_ROOT` | models, rules, Magic tech |
 
-`make setup` installs the Debian packages the flow uses (make, python3, tcl) and stops with a message when a tool that comes with the machine is missing. No Python package beyond the standard library and the KLayout module is used yet.
+`make setup` installs the Debian packages the flow uses (make, python3) and stops with a message when a tool that comes with the machine is missing. No Python package beyond the standard library and the KLayout module is used yet.
 
 signoff is the sign-off of this project. A design is signed off only when the last line of `signoff run` on its configuration is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
