@@ -4,11 +4,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE := bash flow/stage.sh
 DESIGNS := primitives
+SHUNT_CELLS := sw2 shunt300 shunt_min shunt_long shunt_many
 CONFIGS := primitives spst
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: setup gds pex lvs spec signoff own-tests test clean
+.PHONY: setup gds pex checks guard-ring lvs spec signoff own-tests test clean
 
 setup:
 	$(STAGE) setup bash flow/setup.sh
@@ -30,6 +31,17 @@ views:
 pex:
 	@echo "pex: no block needs the project's own extracted netlist yet"
 
+checks: gds pex
+	$(STAGE) guard_ring $(MAKE) --no-print-directory guard-ring
+
+# Reads build/gds as it stands, so that a planted fault is judged on its own build
+guard-ring:
+	status=0; \
+	for cell in $(SHUNT_CELLS); do \
+		$(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds $$cell || status=1; \
+	done; \
+	exit $$status
+
 lvs spec: gds pex
 	status=0; \
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml --only $@ || status=1; done; \
@@ -48,7 +60,7 @@ own-tests:
 test:
 	status=0; \
 	$(MAKE) --no-print-directory own-tests || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory -k checks signoff || status=1; \
 	exit $$status
 
 clean:

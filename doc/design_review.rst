@@ -46,7 +46,7 @@ First review
      - Stale builds. make signoff did not depend on make gds and make pex, and the layout faults named no build step. A patch to the drawing code would have been judged on the clean GDS and netlist that signoff copied, and would have passed.
      - minor
      - make signoff runs make gds and make pex first. Every layout fault has ``build = "make gds pex"``.
-     - Each layout fault reported as caught. make signoff already runs make gds and make pex first (Makefile). The layout faults that need ``build = "make gds pex"`` are not listed yet, gintar:review:6.
+     - Each layout fault reported as caught. make signoff runs make gds and make pex first (Makefile). The two guard ring faults of signoff/primitives.toml patch the drawing code with ``build = "make gds pex"`` and are caught by the faults check of ``signoff run signoff/primitives.toml``. They would pass on the clean GDS that signoff copies, so each catch shows the build was redone.
    * - 7
      - Return loss with the example spiral. Three turns, 160 um across and 8 um wide, give 1.73 to 1.91 nH by the current sheet expression, where the first sizing assumed about 1.1 to 1.4 nH. S11 is then -9.1 to -10.0 dB at tt and ff_cold with a Q of 10.
      - minor
@@ -126,7 +126,7 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
 Corners at which faults are caught
 ----------------------------------
 
-No planted fault is built yet, so no corner is recorded. The faults of the architecture (section Planted faults) are listed below with their pending rows. The corner of each will be entered here once its fault is reported as caught.
+The faults of the architecture (section Planted faults) are listed below. The two guard ring faults are caught by a layout check, which has no corner. The others are not built yet and keep their pending rows. The corner of each will be entered here once its fault is reported as caught.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -144,9 +144,9 @@ No planted fault is built yet, so no corner is recorded. The faults of the archi
    * - Line bias resistor shorted in the layout
      - lvs and spec:insertion_loss
      - not built, gintar:fault:rbias_short
-   * - p+ ring of a shunt opened
+   * - p+ ring of a shunt opened (tests/faults/pring_open.patch, a 0.3 um slot in the top side)
      - guard ring check
-     - not built, gintar:fault:pring_open
-   * - Buried layer of a shunt removed
+     - caught on every shunt cell, rule pring.closed (faults check of signoff/primitives.toml)
+   * - Buried layer of a shunt removed (tests/faults/buried_layer_removed.patch)
      - guard ring check
-     - not built, gintar:fault:buried_layer_removed
+     - caught on every shunt cell, rule nbl.cover (faults check of signoff/primitives.toml)

@@ -1,0 +1,7 @@
+# The shunt cells of designs/primitives.tcl, drawn into the test's own folder
+lappend auto_path [file join $env(GINTAR_ROOT) gintar]
+package require gintar
+foreach {name folder} {mag_dir mag netlist_dir netlist gds_dir gds lef_dir lef} {
+    set gintar::$name [file join $env(GINTAR_WORK) $folder]
+}
+source [file join $env(GINTAR_ROOT) designs primitives.tcl]

@@ -76,16 +76,43 @@ Drain fingers are strapped on Metal1 and Metal2 to the upper bus. Source fingers
 | flow/ | Magic batch runner, the KLayout layer step, set-up and stage timing |
 | benches/ | ngspice decks and their post-processing |
 | signoff/ | configurations, the locked limits copied unchanged, pending |
+| checks/ | the project's own layout checks (guard_ring.py) |
 | doc/ | design_review.rst |
-| tests/ | own tests (`tests/run.py`), inputs in tests/cases |
+| tests/ | own tests (`tests/run.py`), inputs in tests/cases, planted faults in tests/faults |
 
-Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um. Extraction cannot see a missing guard ring or buried layer, so LVS alone does not prove the shunt's isolation. The check for that is still open (`gintar:guard_ring:check`).
+Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um.
+
+## Guard ring check
+
+Extraction cannot see a missing guard ring or buried layer, so LVS passes a shunt device that has lost either. `checks/guard_ring.py` covers this. It reads a GDS and the names of the cells to check, flattens each cell, and finds every sg13_hv_nmos device as an n-type Activ island with a gate (Activ under GatPoly inside ThickGateOx, outside pSD and NWell). Each device must pass every rule below, and a cell without a device fails. `make checks` runs it on every shunt cell after `make gds`, and `make test` fails when it fails.
+
+| rule | requires | limit |
+|---|---|---|
+| pring.closed | a ring of p+ Activ (Activ and pSD) with the device inside one of its holes | |
+| pring.pwell | that ring lies in the device's own p-well | |
+| nring.closed | a ring of n+ Activ (Activ outside pSD and nSD:block) around the p+ ring | |
+| nring.nwell | that ring lies on NWell | |
+| pring.width, nring.width | each ring wide enough to hold a contact | 0.30 um (Cnt.a + 2 x Cnt.c) |
+| pring.contact, nring.contact | Cont on the ring, and no part of the ring farther than 6 um from one | LU.d1, LU.d |
+| nmosi.d | NWell and nBuLay overlap in a closed ring around the device and its p+ ring | 0.62 um wide (nmosi.d) |
+| nbl.cover | nBuLay, less nBuLay:block, under the whole device and both rings | |
+| nmosi.b | nBuLay encloses the Activ of the device and of the p+ ring | 1.24 um (nmosi.b) |
+
+A ring counts as closed only when its merged polygon has a hole that holds what it surrounds, so a cut of one grid step opens it. Where several closed rings qualify, the innermost one that passes is taken. A failure line names the cell, the rule and the place in um, and the place of an open ring is the gap that closing it fills. The check exits with 1 on a finding and with 2 when the file, a named cell or the layout can't be read. The limits stand in one table at the top of the check.
+
+On the drawn shunt cells the check reports rings of 0.50 um, an NWell-nBuLay ring of 1.74 um and an nBuLay enclosure of 2.36 um. These are the drawing's values: 2 x 0.62 + 0.5 um of NWell across the n+ ring, and 0.62 + 1.74 um from the p+ ring to the outer edge of the NWell ring, where nBuLay ends.
+
+The check does not cover these points:
+
+- Only drawn nBuLay counts. The nBuLay that the process adds under NWell wider than 3 um (layout rules, section 4.2) is ignored, so a device that depends on it fails the check.
+- The reach of a Cont is measured as a square around it, so along a diagonal a point up to 8.5 um away passes.
+- Whether the rings are wired to the right nets is left to LVS (ports bulk and well), and the spacing rules of the rings (nmosi.c, NW.e1, NW.f1) to the kit's DRC in signoff.
 
 ## Sign-off configurations
 
 | configuration | cells | state |
 |---|---|---|
-| signoff/primitives.toml | the shunt variants below | drc, lvs, pex with wire resistance, lef, spec |
+| signoff/primitives.toml | the shunt variants below | drc, lvs, pex with wire resistance, lef, spec, faults (p+ ring opened, buried layer removed) |
 | signoff/spst.toml | gintar_spst, gintar_lshift | not drawn, every row open |
 
 The shunt variants drawn by designs/primitives.tcl:
