@@ -27,6 +27,13 @@ LIMITS = {
     "nbl_enclosure": (1.24, "nmosi.b", "nBuLay enclosure of Iso-PWell-Activ"),
 }
 
+# nBuLay generated under wide NWell, as the kit's DRC deck derives it: NWell
+# shrunk by 1.5 um and grown by 0.5 um (layout rules, section 4.2)
+NBL_FROM_NWELL_UM = (1.5, 0.5)
+
+# Widths and enclosures are measured up to this distance and printed as "over" beyond it
+SEARCH_UM = 100.0
+
 # Gap sizes tried when an open ring is closed to find where it is cut
 GAP_STEPS_UM = (0.15, 0.3, 0.6, 1.2, 2.4)
 
@@ -52,6 +59,13 @@ class CellShapes:
             self.cache[name] = region.merged()
         return self.cache[name]
 
+    def buried(self):
+        if "buried" not in self.cache:
+            shrink, grow = (self.to_dbu(value) for value in NBL_FROM_NWELL_UM)
+            generated = self["NWell"].sized(-shrink).sized(grow)
+            self.cache["buried"] = ((self["nBuLay"] + generated).merged() - self["nBuLay_block"]).merged()
+        return self.cache["buried"]
+
     def extent(self):
         box = self.cell.bbox()
         margin = self.to_dbu(1.0)
@@ -70,30 +84,43 @@ def polygons(region):
 
 
 def hull(polygon):
-    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+    return db.Polygon(list(polygon.each_point_hull()))
 
 
-def holds(polygon, target):
-    """True when target lies in a hole of polygon."""
-    return (target - hull(polygon)).is_empty() and (target & db.Region(polygon)).is_empty()
+def hole_holding(polygon, target):
+    """The hole of polygon that holds target, as a region, or None."""
+    outline, inside = polygon.bbox(), target.bbox()
+    if not (outline.contains(inside.p1) and outline.contains(inside.p2)):
+        return None
+    if not (target & db.Region(polygon)).is_empty():
+        return None
+    for index in range(polygon.holes()):
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        if (target - hole).is_empty():
+            return hole
+    return None
 
 
 def innermost_holding(region, target):
-    found = [polygon for polygon in region.each() if holds(polygon, target)]
-    return sorted(found, key=lambda polygon: (polygon.area() + hull_area(polygon), str(polygon.bbox())))
+    found = [polygon for polygon in region.each() if hole_holding(polygon, target) is not None]
+    return sorted(found, key=lambda polygon: (hull(polygon).area(), str(polygon.bbox())))
 
 
-def hull_area(polygon):
-    return db.Polygon(list(polygon.each_point_hull())).area()
+def measure(shapes, pairs):
+    """Smallest distance among edge pairs and where it lies; None when none is within SEARCH_UM."""
+    pairs = list(pairs.each())
+    if not pairs:
+        return None, None
+    nearest = min(pairs, key=lambda pair: (pair.distance(), str(pair.bbox())))
+    return shapes.to_um(nearest.distance()), nearest.bbox().center()
 
 
 def min_width(shapes, polygon):
-    span = max(polygon.bbox().width(), polygon.bbox().height()) + 1
-    pairs = list(db.Region(polygon).width_check(span).each())
-    if not pairs:
-        return None, None
-    narrowest = min(pairs, key=lambda pair: (pair.distance(), str(pair.bbox())))
-    return shapes.to_um(narrowest.distance()), narrowest.bbox().center()
+    return measure(shapes, db.Region(polygon).width_check(shapes.to_dbu(SEARCH_UM)))
+
+
+def shown(value):
+    return f"over {SEARCH_UM:.0f}" if value is None else f"{value:.3f}"
 
 
 def locate_gap(shapes, pieces, target):
@@ -126,20 +153,20 @@ class Report:
     def fail(self, rule, point, text):
         self.failures.append(f"FAIL {self.cell_name} {rule} at {self.place(point)}: {text}")
 
-    def note(self, text):
-        self.lines.append(f"  {text}")
+    def note(self, label, text):
+        self.lines.append(f"  {label:<13} {text}")
 
 
-def check_tie_ring(shapes, report, kind, candidates, target, pieces, well, extension_key):
-    """Picks the innermost closed ring that passes; reports the innermost one otherwise."""
+def check_tie_ring(shapes, report, kind, pieces, target, well, well_name, extension_key):
+    """Takes the innermost closed ring that passes, and reports the innermost one when none does."""
     width_limit, width_rule, _ = LIMITS["ring_width"]
     reach, reach_rule, _ = LIMITS[extension_key]
     rule = "pring" if kind == "p+" else "nring"
+    candidates = innermost_holding(pieces, target)
     if not candidates:
-        gap = locate_gap(shapes, pieces, target)
+        gap = locate_gap(shapes, pieces & well, target)
         if gap is None:
-            report.fail(f"{rule}.closed", target.bbox().center(),
-                        f"no {kind} ring around the device")
+            report.fail(f"{rule}.closed", target.bbox().center(), f"no {kind} ring around the device")
         else:
             report.fail(f"{rule}.closed", gap, f"the {kind} ring around the device is open here")
         return None
@@ -151,21 +178,17 @@ def check_tie_ring(shapes, report, kind, candidates, target, pieces, well, exten
 
         outside = (ring - well).merged()
         if not outside.is_empty():
-            where = "its p-well" if kind == "p+" else "NWell"
             problems.append((f"{rule}.{'pwell' if kind == 'p+' else 'nwell'}",
-                             polygons(outside)[0].bbox().center(),
-                             f"the {kind} ring leaves {where}"))
+                             polygons(outside)[0].bbox().center(), f"the {kind} ring leaves {well_name}"))
 
         width, spot = min_width(shapes, polygon)
-        if width is None:
-            problems.append((f"{rule}.width", polygon.bbox().center(), f"the width of the {kind} ring could not be measured"))
-        elif width < width_limit - 1e-9:
+        if width is not None and width < width_limit - 1e-9:
             problems.append((f"{rule}.width", spot,
                              f"the {kind} ring is {width:.3f} um wide, under {width_limit:.2f} um ({width_rule})"))
 
-        contacts = (shapes["Cont"] & ring).merged()
+        contacts = shapes["Cont"].inside(ring)
         if contacts.is_empty():
-            problems.append((f"{rule}.contact", polygon.bbox().center(), f"the {kind} ring has no Cont"))
+            problems.append((f"{rule}.contact", polygon.bbox().center(), f"no Cont lies on the {kind} ring"))
         else:
             bare = (ring - contacts.sized(shapes.to_dbu(reach))).merged()
             if not bare.is_empty():
@@ -173,7 +196,7 @@ def check_tie_ring(shapes, report, kind, candidates, target, pieces, well, exten
                                  f"the {kind} ring runs more than {reach:.2f} um past its last Cont ({reach_rule})"))
 
         if not problems:
-            report.note(f"{kind + ' ring':<13} closed, {contacts.count()} Cont, width {width:.3f} um "
+            report.note(f"{kind} ring", f"closed, {contacts.count()} Cont, width {shown(width)} um "
                         f"(min {width_limit:.2f}, {width_rule})")
             return ring
         if first_problems is None:
@@ -184,24 +207,10 @@ def check_tie_ring(shapes, report, kind, candidates, target, pieces, well, exten
     return db.Region(candidates[0])
 
 
-def check_device(shapes, report, device, pwell):
-    well = pwell.interacting(device)
-
-    # P+ RING IN THE DEVICE'S P-WELL
-    p_active = (shapes["Activ"] & shapes["pSD"]).merged()
-    p_ring = check_tie_ring(shapes, report, "p+", innermost_holding(p_active, device), device,
-                            p_active & well, well, "ptie_extension")
-    inner = device + p_ring if p_ring is not None else device
-
-    # N+ RING ON THE ISOLATION WELL
-    n_active = (shapes["Activ"] - shapes["pSD"] - shapes["nSD_block"]).merged()
-    n_ring = check_tie_ring(shapes, report, "n+", innermost_holding(n_active, inner), inner,
-                            n_active - device, shapes["NWell"], "ntie_extension")
-
-    # NWELL-NBULAY RING
-    buried = (shapes["nBuLay"] - shapes["nBuLay_block"]).merged()
+def check_wall(shapes, report, device, inner):
+    """The closed NWell-nBuLay ring around the device; gives the ring and the p-well it encloses."""
     limit, rule, _ = LIMITS["nwell_nbl_ring"]
-    wall = (shapes["NWell"] & buried).merged()
+    wall = (shapes["NWell"] & shapes.buried()).merged()
     rings = innermost_holding(wall, inner)
     if not rings:
         gap = locate_gap(shapes, wall, inner)
@@ -209,20 +218,50 @@ def check_device(shapes, report, device, pwell):
             report.fail(rule, device.bbox().center(), "NWell and nBuLay form no ring around the device")
         else:
             report.fail(rule, gap, "the NWell-nBuLay ring around the device is open here")
-    else:
-        widths = [min_width(shapes, polygon) for polygon in rings]
-        passing = [(width, spot) for width, spot in widths if width is not None and width >= limit - 1e-9]
-        if passing:
-            report.note(f"{'NWell-nBuLay':<13} closed, width {passing[0][0]:.3f} um (min {limit:.2f}, {rule})")
-        else:
-            width, spot = widths[0]
-            if width is None:
-                report.fail(rule, rings[0].bbox().center(), "the width of the NWell-nBuLay ring could not be measured")
-            else:
-                report.fail(rule, spot, f"the NWell-nBuLay ring is {width:.3f} um wide, under {limit:.2f} um")
+        return None, None
 
-    # NBULAY UNDER THE DEVICE AND BOTH RINGS
+    measured = [min_width(shapes, polygon) for polygon in rings]
+    for polygon, (width, spot) in zip(rings, measured):
+        if width is None or width >= limit - 1e-9:
+            report.note("NWell-nBuLay", f"closed, width {shown(width)} um (min {limit:.2f}, {rule})")
+            return db.Region(polygon), hole_holding(polygon, inner)
+    width, spot = measured[0]
+    report.fail(rule, spot, f"the NWell-nBuLay ring is {width:.3f} um wide, under {limit:.2f} um")
+    return db.Region(rings[0]), hole_holding(rings[0], inner)
+
+
+def check_device(shapes, report, device, pwell):
+    buried = shapes.buried()
+    well = pwell.interacting(device)
+    on_nwell = (device & shapes["NWell"]).merged()
+    if not on_nwell.is_empty():
+        report.fail("device.pwell", polygons(on_nwell)[0].bbox().center(), "the device's Activ lies on NWell")
+
+    # P+ RING IN THE DEVICE'S P-WELL
+    diffusion = shapes["Activ"] - shapes["GatPoly"]
+    p_active = (diffusion & shapes["pSD"]).merged()
+    p_ring = check_tie_ring(shapes, report, "p+", p_active, device, well, "the device's p-well",
+                            "ptie_extension")
+    inner = device + p_ring if p_ring is not None else device
+
+    # NWELL-NBULAY RING AROUND THE P-WELL
+    wall, isolated = check_wall(shapes, report, device, inner)
+
+    # N+ RING ON THE ISOLATION WELL
+    n_active = (diffusion - shapes["pSD"] - shapes["nSD_block"]).merged()
+    if wall is not None:
+        # NWell joined to that ring through NWell or nBuLay
+        isolation = (shapes["NWell"] + shapes.buried()).merged().interacting(wall)
+        tie_well, well_name = shapes["NWell"] & isolation, "the isolation well"
+    else:
+        tie_well, well_name = shapes["NWell"], "NWell"
+    n_ring = check_tie_ring(shapes, report, "n+", n_active - device, inner, tie_well, well_name,
+                            "ntie_extension")
+
+    # NBULAY UNDER THE DEVICE, BOTH RINGS AND THE WHOLE P-WELL
     parts = [("device", device), ("p+ ring", p_ring), ("n+ ring", n_ring)]
+    if isolated is not None:
+        parts.append(("isolated p-well", isolated - inner))
     uncovered = False
     for label, part in parts:
         if part is None:
@@ -235,20 +274,18 @@ def check_device(shapes, report, device, pwell):
             uncovered = True
     if uncovered:
         return
+
+    # NBULAY ENCLOSURE OF EVERY ACTIV IN THE ISOLATED P-WELL
     limit, rule, _ = LIMITS["nbl_enclosure"]
-    span = max(buried.bbox().width(), buried.bbox().height()) + 1
-    pairs = list(buried.enclosing_check(inner, span).each())
-    if not pairs:
-        report.fail(rule, device.bbox().center(), "the nBuLay enclosure of the p-well Activ could not be measured")
-        return
-    nearest = min(pairs, key=lambda pair: (pair.distance(), str(pair.bbox())))
-    enclosure = shapes.to_um(nearest.distance())
-    if enclosure < limit - 1e-9:
-        report.fail(rule, nearest.bbox().center(),
-                    f"nBuLay encloses the p-well Activ by {enclosure:.3f} um, under {limit:.2f} um")
+    iso_active = inner
+    if isolated is not None:
+        iso_active = ((shapes["Activ"] & isolated) - shapes["NWell"]).merged()
+    enclosure, spot = measure(shapes, buried.enclosing_check(iso_active, shapes.to_dbu(SEARCH_UM)))
+    if enclosure is not None and enclosure < limit - 1e-9:
+        report.fail(rule, spot, f"nBuLay encloses the p-well Activ by {enclosure:.3f} um, under {limit:.2f} um")
     else:
-        report.note(f"{'nBuLay':<13} under the device and both rings, encloses the p-well Activ "
-                    f"by {enclosure:.3f} um (min {limit:.2f}, {rule})")
+        report.note("nBuLay", f"under the device, both rings and the p-well, encloses the p-well Activ "
+                    f"by {shown(enclosure)} um (min {limit:.2f}, {rule})")
 
 
 def check_cell(layout, cell_name):
@@ -257,9 +294,16 @@ def check_cell(layout, cell_name):
         raise InputError(f"no cell {cell_name} in the file")
     shapes = CellShapes(layout, cell)
     report = Report(shapes, cell_name)
+    if cell.bbox().empty():
+        report.fail("device", db.Point(0, 0), "the cell is empty")
+        return report, 0
+    box = cell.bbox()
+    reach = max(abs(box.left), abs(box.bottom), abs(box.right), abs(box.top)) + shapes.to_dbu(2 * SEARCH_UM)
+    if reach >= 2 ** 31:
+        # klayout's 32-bit coordinates overflow silently when shapes this far out are sized
+        raise InputError(f"cell {cell_name} reaches past the coordinate range the check can size")
 
-    gates = ((shapes["Activ"] & shapes["GatPoly"] & shapes["ThickGateOx"])
-             - shapes["pSD"] - shapes["NWell"]).merged()
+    gates = ((shapes["Activ"] & shapes["GatPoly"] & shapes["ThickGateOx"]) - shapes["pSD"]).merged()
     n_active = (shapes["Activ"] - shapes["pSD"]).merged()
     devices = polygons(n_active.interacting(gates))
     if not devices:
@@ -268,9 +312,8 @@ def check_cell(layout, cell_name):
 
     pwell = (shapes.extent() - shapes["NWell"] - shapes["PWell_block"]).merged()
     for number, polygon in enumerate(devices, start=1):
-        device = db.Region(polygon)
         report.lines.append(f"guard_ring: {cell_name} device {number} at {report.box(polygon.bbox())}")
-        check_device(shapes, report, device, pwell)
+        check_device(shapes, report, db.Region(polygon), pwell)
     return report, len(devices)
 
 
@@ -287,6 +330,10 @@ def read_layout(path):
     return layout
 
 
+def plural(count, word):
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="guard_ring.py",
                                      description="Guard rings and buried layer of isolated sg13_hv_nmos devices.")
@@ -301,19 +348,23 @@ def main(argv):
         print(f"guard_ring: error: {problem}", file=sys.stderr)
         print("guard_ring: FAIL, the check could not run")
         return 2
+    except RuntimeError as problem:
+        # klayout's own errors, such as coordinates that overflow when sized
+        print(f"guard_ring: error: {args.gds}: the layout could not be processed ({str(problem).splitlines()[0]})",
+              file=sys.stderr)
+        print("guard_ring: FAIL, the check could not run")
+        return 2
 
     failures = 0
     for report, count in reports:
-        for line in report.lines:
-            print(line)
-        for line in report.failures:
+        for line in report.lines + report.failures:
             print(line)
         verdict = "PASS" if not report.failures else "FAIL"
-        print(f"guard_ring: {report.cell_name} {verdict} ({count} device{'s' if count != 1 else ''}, "
-              f"{len(report.failures)} finding{'s' if len(report.failures) != 1 else ''})")
+        print(f"guard_ring: {report.cell_name} {verdict} ({plural(count, 'device')}, "
+              f"{plural(len(report.failures), 'finding')})")
         failures += len(report.failures)
     if failures:
-        print(f"guard_ring: FAIL, {failures} finding{'s' if failures != 1 else ''}")
+        print(f"guard_ring: FAIL, {plural(failures, 'finding')}")
         return 1
     print("guard_ring: PASS")
     return 0

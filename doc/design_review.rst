@@ -123,6 +123,88 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - The spiral is not built.
      - Not built, gintar:review2:5.
 
+Guard ring check
+----------------
+
+Extraction cannot see a missing guard ring or buried layer, so the project's own check (checks/guard_ring.py, rules in the README) fails a shunt device without its closed p+ ring, its closed n+ ring on the isolation well, a closed NWell-nBuLay ring, or nBuLay under the device, both rings and the whole isolated p-well with the nmosi.b enclosure. It reads geometry only. The wiring of the rings is left to LVS, and the spacing rules around them to the kit's DRC.
+
+The first form of the check was probed with 30 constructed GDS cases, written to break it. The cases below failed it, and each fix has a test in tests/test_guard_ring.py. The remaining cases (hierarchy with rotated and mirrored arrays, rings from overlapping pieces, rings with 45 degree edges, keyhole boundaries, odd database units, OASIS and gzipped input, butted taps, path rings) gave the right answer before the fixes and again after them.
+
+.. list-table:: Probe of the guard ring check
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - nBuLay drawn as an island under the device and a frame under the NWell ring, with p-well on substrate between them. Passed.
+     - major
+     - The whole p-well inside the NWell-nBuLay ring must lie on nBuLay (nbl.cover).
+     - test_nbl_in_two_parts_leaves_pwell_on_substrate
+   * - 2
+     - A 1.6 um hole in nBuLay inside the isolated p-well, clear of the device and rings. Passed, and so did a p+ tap 0.5 um from such a hole.
+     - major
+     - As case 1. nmosi.b is now measured on every Activ in the isolated p-well, not only on the device and its p+ ring.
+     - test_nbl_hole_in_pwell_fails
+   * - 3
+     - nBuLay:block across the isolated p-well, clear of the device and rings. Passed.
+     - major
+     - As case 1.
+     - test_nbl_block_across_pwell_fails
+   * - 4
+     - The only n+ ring lies on a second NWell ring with its own nBuLay, across p-substrate from the isolation ring, so the isolation well floats. Passed.
+     - major
+     - The n+ ring must lie on NWell joined to the NWell-nBuLay ring through NWell or nBuLay (nring.nwell).
+     - test_nring_on_unconnected_nwell_fails
+   * - 5
+     - An NWell island under one gate finger, and a second device lying wholly on an NWell island inside the rings. Both passed, and the second device was not counted.
+     - major
+     - Gates are found over any n-type Activ in ThickGateOx, NWell included, and a device whose Activ lies on NWell fails (device.pwell).
+     - test_nwell_under_a_finger_fails, test_device_on_nwell_island_is_found
+   * - 6
+     - GatPoly drawn across both tap rings, which leaves Activ without source/drain implant under it. Passed.
+     - minor
+     - GatPoly is taken out of the ring Activ, so the rings are open there.
+     - test_gatpoly_across_rings_opens_them
+   * - 7
+     - Cont overlapping the p+ ring by 5 nm and hanging over field counted as ring contacts. Passed.
+     - minor
+     - Only a Cont lying wholly on the ring counts.
+     - test_cont_off_the_ring_does_not_count
+   * - 8
+     - n+ ring on nBuLay that the process generates under NWell wider than 3 um. Failed nbl.cover.
+     - minor
+     - nBuLay is derived as the kit's DRC deck derives it. A ring of exactly 3.0 um still fails, because the deck generates nothing there while the layout rules (section 4.2) do. No fix, the check follows the deck.
+     - test_nbl_generated_under_wide_nwell_counts
+   * - 9
+     - A cell within 0.5 um of the 32-bit coordinate limit crashed with a traceback, and one slightly farther in gave wrong widths without an error.
+     - minor
+     - A cell that reaches within 200 um of the limit is refused with exit 2.
+     - test_coordinates_past_range_fail_cleanly
+   * - 10
+     - Widths and enclosures were searched over the whole extent of a layer, which gave false fails across millimetres.
+     - minor
+     - The search stops at 100 um, and a larger figure is printed as "over 100".
+     - test_devices_far_apart_pass
+   * - 11
+     - An empty cell was marked at (-2147483.648, -2147483.648) um.
+     - minor
+     - The finding says the cell is empty.
+     - test_empty_cell_fails
+   * - 12
+     - Run time grew with the square of the device count (256 devices in 16 s).
+     - minor
+     - Rings are searched only among polygons whose bounding box holds the device. 144 devices now take under 4 s.
+     - probe run only, the switch holds three devices
+   * - 13
+     - A p+ ring joined only at a kissing corner fails pring.width, but the place printed is on another edge of the ring.
+     - minor
+     - None. The rule and the verdict are right.
+     - listed here
+
 Corners at which faults are caught
 ----------------------------------
 

@@ -209,6 +209,93 @@ def test_no_nbl_fails(work):
     assert "nbl.cover" in [item[0] for item in findings(result)], result.stdout
 
 
+def region(*rect):
+    import klayout.db as db
+    return db.Region(cases.box(*rect))
+
+
+def wide_pwell(**changes):
+    # NWell 3 um out from the p+ ring, leaving room for shapes in the isolated p-well
+    return cases.Device(nwell_gap=3.0, nbl=(4.74,) * 4, **changes)
+
+
+def test_nbl_in_two_parts_leaves_pwell_on_substrate(work):
+    # an nBuLay island under the device and its p+ ring, and a frame under the NWell ring
+    island = region(-2.34, -2.34, 6.34, 4.34)
+    frame = cases.frame((-7.84, -7.84, 11.84, 9.84), (1.74,) * 4)
+    device = cases.Device(nwell_gap=5.0, nbl=None, extra=((cases.NBULAY, island + frame),))
+    result = check(work, [device])
+    assert_only(result, "nbl.cover")
+    assert "of the isolated p-well lie off nBuLay" in result.stdout
+
+
+def test_nbl_hole_in_pwell_fails(work):
+    result = check(work, [wide_pwell(remove=((cases.NBULAY, region(1.2, 4.1, 2.8, 5.7)),))])
+    assert_only(result, "nbl.cover", 2.0, 4.9)
+
+
+def test_nbl_block_across_pwell_fails(work):
+    result = check(work, [wide_pwell(extra=((cases.NBULAY_BLOCK, region(-4.0, 4.1, 8.0, 4.6)),))])
+    assert_only(result, "nbl.cover", 2.0, 4.35)
+
+
+def test_nring_on_unconnected_nwell_fails(work):
+    # the only n+ ring sits on a second NWell ring over an nBuLay frame of its own,
+    # across p-substrate from the isolation ring
+    first = cases.frame((-2.84, -2.84, 6.84, 4.84), (0.5,) * 4)
+    outer = (-8.58, -8.58, 12.58, 10.58)
+    second = cases.frame(outer, (0.5,) * 4)
+    device = cases.Device(
+        n_ring=cases.Ring(0.62, contacts="none"), extra_nwell=((4.0, 1.74),),
+        remove=((cases.ACTIV, first),),
+        extra=((cases.ACTIV, second), (cases.CONT, cases.contacts(outer, (0.5,) * 4, "all", second)),
+               (cases.NBULAY, cases.frame((-9.2, -9.2, 13.2, 11.2), (1.74,) * 4))))
+    assert_only(check(work, [device]), "nring.nwell")
+
+
+def test_nwell_under_a_finger_fails(work):
+    device = cases.Device(extra=((cases.NWELL, region(2.2, 0.5, 3.2, 1.5)),))
+    assert_only(check(work, [device]), "device.pwell", 2.7, 1.0)
+
+
+def test_device_on_nwell_island_is_found(work):
+    second = ((cases.ACTIV, region(5.2, 0.0, 6.6, 2.0)), (cases.GATPOLY, region(5.7, -0.2, 6.15, 2.2)),
+              (cases.NWELL, region(4.9, -0.3, 6.9, 2.3)))
+    result = check(work, [cases.Device(p_rings=[cases.Ring(3.0)], extra=second)])
+    assert result.returncode == 1, result.stdout
+    assert "device.pwell" in [item[0] for item in findings(result)], result.stdout
+    assert "(2 devices," in result.stdout, result.stdout
+
+
+def test_gatpoly_across_rings_opens_them(work):
+    # no source/drain implant reaches the Activ under poly
+    result = check(work, [cases.Device(extra=((cases.GATPOLY, region(1.0, -3.0, 1.45, 0.0)),))])
+    rules = [item[0] for item in findings(result)]
+    assert result.returncode == 1, result.stdout
+    assert "pring.closed" in rules and "nring.closed" in rules, result.stdout
+
+
+def test_cont_off_the_ring_does_not_count(work):
+    # the cut overlaps the ring's inner edge by one grid step
+    device = cases.Device(p_rings=[cases.Ring(0.6, contacts="none")],
+                          extra=((cases.CONT, region(1.0, -0.605, 1.16, -0.445)),))
+    assert_only(check(work, [device]), "pring.contact")
+
+
+def test_nbl_generated_under_wide_nwell_counts(work):
+    # drawn nBuLay stops 1.6 um into a 4 um NWell ring, and the n+ ring lies in the
+    # ring's middle, on the nBuLay that NWell wider than 3 um generates
+    device = cases.Device(nwell_width=4.0, n_ring=cases.Ring(1.75), nbl=(2.22,) * 4)
+    result = check(work, [device])
+    assert_pass(result)
+    # generated nBuLay ends 1 um inside the NWell ring's outer edge: 0.62 + 4.0 - 1.0
+    assert figure(result, "nBuLay") == 3.62
+    narrow = cases.Device(nwell_width=2.0, n_ring=cases.Ring(0.75), nbl=(1.22,) * 4)
+    result = check(work, [narrow])
+    assert result.returncode == 1, result.stdout
+    assert "nbl.cover" in [item[0] for item in findings(result)], result.stdout
+
+
 # SEVERAL DEVICES AND NO DEVICE
 def two_devices(faulty):
     gap = cases.Ring(0.6, cuts=(("top", 3.0, 0.21),))
@@ -229,12 +316,32 @@ def test_first_device_faulty(work):
     assert "dut FAIL (2 devices, 1 finding)" in result.stdout
 
 
+def test_devices_far_apart_pass(work):
+    # figures are searched near each device, not over the extent of a layer
+    result = check(work, [cases.Device(x=-2100000.0), cases.Device(x=2100000.0)])
+    assert_pass(result)
+    assert figure(result, "nBuLay") == 2.36
+
+
 def test_cell_without_device_fails(work):
     result = check(work, [cases.Device(gates=False)])
     assert_only(result, "device")
 
 
 # INPUTS
+def test_empty_cell_fails(work):
+    result = check(work, [])
+    assert_only(result, "device")
+    assert "the cell is empty" in result.stdout
+
+
+def test_coordinates_past_range_fail_cleanly(work):
+    # the NWell ring ends 0.5 um short of the largest coordinate at 1 nm
+    result = check(work, [cases.Device(x=2147475.685)])
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "coordinate range" in result.stderr, result.stderr
+
+
 def test_missing_file_fails(work):
     result = run([PYTHON_EXE, CHECK, os.path.join(work, "none.gds"), "dut"])
     assert result.returncode == 2, result.stdout

@@ -12,6 +12,7 @@ CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
+NBULAY_BLOCK = (32, 21)
 THICKGATEOX = (44, 0)
 
 CUT = 0.16
@@ -43,6 +44,8 @@ class Device:
     extra_nwell: tuple = ()         # (gap, width) of more NWell rings outside the first
     n_ring: Ring = field(default_factory=lambda: Ring(0.62))   # gap from the NWell ring's inner edge
     nbl: tuple = (2.36, 2.36, 2.36, 2.36)   # nBuLay beyond the outermost p+ ring; None for none
+    extra: tuple = ()               # (layer, region) added after the drawing
+    remove: tuple = ()              # (layer, region) taken out of it
 
 
 def um(value):
@@ -113,7 +116,7 @@ def grow(outer, margins):
 
 
 def draw(device):
-    layers = {key: db.Region() for key in (ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, THICKGATEOX)}
+    layers = {key: db.Region() for key in (ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, NBULAY_BLOCK, THICKGATEOX)}
     edge = (device.x, device.y, device.x + device.length, device.y + device.width)
     layers[ACTIV].insert(box(*edge))
     if device.gates:
@@ -152,6 +155,11 @@ def draw(device):
     if device.nbl is not None:
         layers[NBULAY].insert(box(*grow(p_outer, device.nbl)))
     layers[THICKGATEOX].insert(box(*grow(outside, [0.4] * 4)))
+
+    for key, region in device.remove:
+        layers[key] -= region
+    for key, region in device.extra:
+        layers[key] += region
     return layers
 
 

@@ -84,29 +84,32 @@ Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_la
 
 ## Guard ring check
 
-Extraction cannot see a missing guard ring or buried layer, so LVS passes a shunt device that has lost either. `checks/guard_ring.py` covers this. It reads a GDS and the names of the cells to check, flattens each cell, and finds every sg13_hv_nmos device as an n-type Activ island with a gate (Activ under GatPoly inside ThickGateOx, outside pSD and NWell). Each device must pass every rule below, and a cell without a device fails. `make checks` runs it on every shunt cell after `make gds`, and `make test` fails when it fails.
+Extraction cannot see a missing guard ring or buried layer, so LVS passes a shunt device that has lost either. `checks/guard_ring.py` covers this. It reads a GDS and the names of the cells to check, flattens each cell, and finds every sg13_hv_nmos device as an n-type Activ island with a gate (Activ under GatPoly inside ThickGateOx, outside pSD). Each device must pass every rule below, and a cell without a device fails. `make checks` runs it on every shunt cell after `make gds`, and `make test` fails when it fails.
 
 | rule | requires | limit |
 |---|---|---|
-| pring.closed | a ring of p+ Activ (Activ and pSD) with the device inside one of its holes | |
+| device.pwell | the device's Activ lies off NWell | |
+| pring.closed | a ring of p+ Activ (Activ and pSD, less GatPoly) with the device inside one of its holes | |
 | pring.pwell | that ring lies in the device's own p-well | |
-| nring.closed | a ring of n+ Activ (Activ outside pSD and nSD:block) around the p+ ring | |
-| nring.nwell | that ring lies on NWell | |
-| pring.width, nring.width | each ring wide enough to hold a contact | 0.30 um (Cnt.a + 2 x Cnt.c) |
-| pring.contact, nring.contact | Cont on the ring, and no part of the ring farther than 6 um from one | LU.d1, LU.d |
 | nmosi.d | NWell and nBuLay overlap in a closed ring around the device and its p+ ring | 0.62 um wide (nmosi.d) |
-| nbl.cover | nBuLay, less nBuLay:block, under the whole device and both rings | |
-| nmosi.b | nBuLay encloses the Activ of the device and of the p+ ring | 1.24 um (nmosi.b) |
+| nring.closed | a ring of n+ Activ (Activ outside pSD, nSD:block and GatPoly) around the p+ ring | |
+| nring.nwell | that ring lies on NWell joined to the NWell-nBuLay ring through NWell or nBuLay | |
+| pring.width, nring.width | each ring wide enough to hold a contact | 0.30 um (Cnt.a + 2 x Cnt.c) |
+| pring.contact, nring.contact | Cont lying wholly on the ring, and no part of the ring farther than 6 um from one | LU.d1, LU.d |
+| nbl.cover | nBuLay under the whole device, both rings and the whole p-well inside the NWell-nBuLay ring | |
+| nmosi.b | nBuLay encloses every Activ in that p-well | 1.24 um (nmosi.b) |
 
-A ring counts as closed only when its merged polygon has a hole that holds what it surrounds, so a cut of one grid step opens it. Where several closed rings qualify, the innermost one that passes is taken. A failure line names the cell, the rule and the place in um, and the place of an open ring is the gap that closing it fills. The check exits with 1 on a finding and with 2 when the file, a named cell or the layout can't be read. The limits stand in one table at the top of the check.
+nBuLay is the drawn layer plus the layer that the process generates under NWell wider than 3 um, less nBuLay:block, as the kit's DRC deck derives them (NWell shrunk by 1.5 um and grown by 0.5 um). A ring counts as closed only when its merged polygon has a hole that holds what it surrounds, so a cut of one grid step opens it. Where several closed rings qualify, the innermost one that passes is taken. A failure line names the cell, the rule and the place in um, and the place of an open ring is the gap that closing it fills. The check exits with 1 on a finding and with 2 when the file, a named cell or the layout can't be read, or when a cell lies so close to the edge of the 32-bit coordinate range that sizing it would overflow. The limits stand in one table at the top of the check.
 
 On the drawn shunt cells the check reports rings of 0.50 um, an NWell-nBuLay ring of 1.74 um and an nBuLay enclosure of 2.36 um. These are the drawing's values: 2 x 0.62 + 0.5 um of NWell across the n+ ring, and 0.62 + 1.74 um from the p+ ring to the outer edge of the NWell ring, where nBuLay ends.
 
 The check does not cover these points:
 
-- Only drawn nBuLay counts. The nBuLay that the process adds under NWell wider than 3 um (layout rules, section 4.2) is ignored, so a device that depends on it fails the check.
+- Metal1 is not read. Whether the rings are wired to the right nets is left to LVS (ports bulk and well), and Cnt.h to the kit's DRC.
+- The spacing rules of the rings (nmosi.c, NW.e1, NW.f1) are left to the kit's DRC in signoff.
 - The reach of a Cont is measured as a square around it, so along a diagonal a point up to 8.5 um away passes.
-- Whether the rings are wired to the right nets is left to LVS (ports bulk and well), and the spacing rules of the rings (nmosi.c, NW.e1, NW.f1) to the kit's DRC in signoff.
+- An NWell ring of exactly 3.0 um generates no nBuLay in the deck's derivation, while the layout rules (section 4.2) say NWell of 3.0 um or more does. The check follows the deck, so such a ring fails when it depends on that nBuLay.
+- Widths and enclosures over 100 um are printed as "over 100".
 
 ## Sign-off configurations
 
