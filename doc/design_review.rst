@@ -197,7 +197,7 @@ The first form of the check was probed with 30 constructed GDS cases, written to
    * - 12
      - Run time grew with the square of the device count (256 devices in 16 s).
      - minor
-     - Rings are searched only among polygons whose bounding box holds the device. 144 devices now take under 4 s.
+     - Rings are searched only among polygons whose bounding box holds the device. In the probe's rerun after the fix, 144 devices took under 4 s.
      - probe run only, the switch holds three devices
    * - 13
      - A p+ ring joined only at a kissing corner fails pring.width, but the place printed is on another edge of the ring.

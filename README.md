@@ -101,7 +101,7 @@ Extraction cannot see a missing guard ring or buried layer, so LVS passes a shun
 
 nBuLay is the drawn layer plus the layer that the process generates under NWell wider than 3 um, less nBuLay:block, as the kit's DRC deck derives them (NWell shrunk by 1.5 um and grown by 0.5 um). A ring counts as closed only when its merged polygon has a hole that holds what it surrounds, so a cut of one grid step opens it. Where several closed rings qualify, the innermost one that passes is taken. A failure line names the cell, the rule and the place in um, and the place of an open ring is the gap that closing it fills. The check exits with 1 on a finding and with 2 when the file, a named cell or the layout can't be read, or when a cell lies so close to the edge of the 32-bit coordinate range that sizing it would overflow. The limits stand in one table at the top of the check.
 
-On the drawn shunt cells the check reports rings of 0.50 um, an NWell-nBuLay ring of 1.74 um and an nBuLay enclosure of 2.36 um. These are the drawing's values: 2 x 0.62 + 0.5 um of NWell across the n+ ring, and 0.62 + 1.74 um from the p+ ring to the outer edge of the NWell ring, where nBuLay ends.
+In `make checks` on the drawn shunt cells the check reports rings of 0.50 um, an NWell-nBuLay ring of 1.74 um and an nBuLay enclosure of 2.36 um. These are the drawing's values: 2 x 0.62 + 0.5 um of NWell across the n+ ring, and 0.62 + 1.74 um from the p+ ring to the outer edge of the NWell ring, where nBuLay ends.
 
 The check does not cover these points:
 
