@@ -59,12 +59,19 @@ class CellShapes:
             self.cache[name] = region.merged()
         return self.cache[name]
 
-    def buried(self):
+    def derived(self):
+        """Layers built from the drawn ones, once for the whole cell."""
         if "buried" not in self.cache:
             shrink, grow = (self.to_dbu(value) for value in NBL_FROM_NWELL_UM)
             generated = self["NWell"].sized(-shrink).sized(grow)
-            self.cache["buried"] = ((self["nBuLay"] + generated).merged() - self["nBuLay_block"]).merged()
-        return self.cache["buried"]
+            buried = ((self["nBuLay"] + generated).merged() - self["nBuLay_block"]).merged()
+            diffusion = self["Activ"] - self["GatPoly"]
+            self.cache["buried"] = buried
+            self.cache["p_active"] = (diffusion & self["pSD"]).merged()
+            self.cache["n_active"] = (diffusion - self["pSD"] - self["nSD_block"]).merged()
+            self.cache["wall"] = (self["NWell"] & buried).merged()
+            self.cache["isolation"] = (self["NWell"] + buried).merged()
+        return self.cache
 
     def extent(self):
         box = self.cell.bbox()
@@ -210,7 +217,7 @@ def check_tie_ring(shapes, report, kind, pieces, target, well, well_name, extens
 def check_wall(shapes, report, device, inner):
     """The closed NWell-nBuLay ring around the device; gives the ring and the p-well it encloses."""
     limit, rule, _ = LIMITS["nwell_nbl_ring"]
-    wall = (shapes["NWell"] & shapes.buried()).merged()
+    wall = shapes.derived()["wall"]
     rings = innermost_holding(wall, inner)
     if not rings:
         gap = locate_gap(shapes, wall, inner)
@@ -231,16 +238,15 @@ def check_wall(shapes, report, device, inner):
 
 
 def check_device(shapes, report, device, pwell):
-    buried = shapes.buried()
+    layers = shapes.derived()
+    buried = layers["buried"]
     well = pwell.interacting(device)
     on_nwell = (device & shapes["NWell"]).merged()
     if not on_nwell.is_empty():
         report.fail("device.pwell", polygons(on_nwell)[0].bbox().center(), "the device's Activ lies on NWell")
 
     # P+ RING IN THE DEVICE'S P-WELL
-    diffusion = shapes["Activ"] - shapes["GatPoly"]
-    p_active = (diffusion & shapes["pSD"]).merged()
-    p_ring = check_tie_ring(shapes, report, "p+", p_active, device, well, "the device's p-well",
+    p_ring = check_tie_ring(shapes, report, "p+", layers["p_active"], device, well, "the device's p-well",
                             "ptie_extension")
     inner = device + p_ring if p_ring is not None else device
 
@@ -248,14 +254,13 @@ def check_device(shapes, report, device, pwell):
     wall, isolated = check_wall(shapes, report, device, inner)
 
     # N+ RING ON THE ISOLATION WELL
-    n_active = (diffusion - shapes["pSD"] - shapes["nSD_block"]).merged()
     if wall is not None:
         # NWell joined to that ring through NWell or nBuLay
-        isolation = (shapes["NWell"] + shapes.buried()).merged().interacting(wall)
+        isolation = layers["isolation"].interacting(wall)
         tie_well, well_name = shapes["NWell"] & isolation, "the isolation well"
     else:
         tie_well, well_name = shapes["NWell"], "NWell"
-    n_ring = check_tie_ring(shapes, report, "n+", n_active - device, inner, tie_well, well_name,
+    n_ring = check_tie_ring(shapes, report, "n+", layers["n_active"] - device, inner, tie_well, well_name,
                             "ntie_extension")
 
     # NBULAY UNDER THE DEVICE, BOTH RINGS AND THE WHOLE P-WELL
@@ -304,8 +309,8 @@ def check_cell(layout, cell_name):
         raise InputError(f"cell {cell_name} reaches past the coordinate range the check can size")
 
     gates = ((shapes["Activ"] & shapes["GatPoly"] & shapes["ThickGateOx"]) - shapes["pSD"]).merged()
-    n_active = (shapes["Activ"] - shapes["pSD"]).merged()
-    devices = polygons(n_active.interacting(gates))
+    islands = (shapes["Activ"] - shapes["pSD"]).merged()
+    devices = polygons(islands.interacting(gates))
     if not devices:
         report.fail("device", cell.bbox().center(), "the cell holds no sg13_hv_nmos gate")
         return report, 0

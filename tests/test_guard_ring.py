@@ -8,7 +8,11 @@ sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 import guard_ring_cases as cases  # noqa: E402
 
 CHECK = os.path.join(ROOT, "checks", "guard_ring.py")
-SHUNT_CELLS = ("sw2", "shunt300", "shunt_min", "shunt_long", "shunt_many")
+
+
+def drawn_shunt_cells():
+    with open(os.path.join(ROOT, "designs", "primitives.tcl"), encoding="utf-8") as handle:
+        return re.findall(r"^gintar::shunt (\w+)", handle.read(), re.M)
 
 
 def check(work, devices, cells=("dut",), order=None):
@@ -372,10 +376,19 @@ def test_no_cell_named_fails(work):
 
 
 # DRAWN SHUNT CELLS
+def test_make_checks_every_drawn_shunt(work):
+    with open(os.path.join(ROOT, "Makefile"), encoding="utf-8") as handle:
+        listed = re.search(r"^SHUNT_CELLS := (.*)$", handle.read(), re.M)
+    assert listed, "no SHUNT_CELLS in the Makefile"
+    assert sorted(listed.group(1).split()) == sorted(drawn_shunt_cells())
+
+
 def test_drawn_shunt_cells_pass(work):
     result = magic(os.path.join(ROOT, "tests", "cases", "shunt_views.tcl"), work)
     assert result.returncode == 0, result.stderr[-2000:]
-    for cell in SHUNT_CELLS:
+    cells = drawn_shunt_cells()
+    assert len(cells) == 5, cells
+    for cell in cells:
         outcome = run([PYTHON_EXE, CHECK, os.path.join(work, "gds", cell + ".gds"), cell])
         assert_pass(outcome)
         # both tap rings are 0.5 um wide (ring), the NWell ring is 2 x 0.62 + 0.5 =
