@@ -3,13 +3,14 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE := bash flow/stage.sh
+VENV_PY := build/venv/bin/python
 DESIGNS := primitives
 SHUNT_CELLS := sw2 shunt300 shunt_min shunt_long shunt_many
 CONFIGS := primitives spst
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: setup gds pex checks guard-ring lvs spec signoff own-tests test clean
+.PHONY: setup gds pex checks guard-ring lvs spec signoff sizing own-tests test clean
 
 setup:
 	$(STAGE) setup bash flow/setup.sh
@@ -54,8 +55,12 @@ signoff: gds pex
 	done; \
 	exit $$status
 
+# The whole sizing study with kit devices; not part of make test
+sizing:
+	$(STAGE) sizing $(VENV_PY) -m sizing
+
 own-tests:
-	$(STAGE) own_tests $(PYTHON_EXE) tests/run.py
+	$(STAGE) own_tests $(VENV_PY) tests/run.py
 
 test:
 	status=0; \

@@ -31,4 +31,14 @@ if ! "${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null; then
     echo "setup: ${PYTHON_EXE:-python3} has no klayout module" >&2
     status=1
 fi
-exit $status
+if [ "$status" -ne 0 ]; then
+    exit $status
+fi
+
+# Python packages of the sizing study and the tests, in a venv that also sees the klayout module
+venv=build/venv
+if [ ! -x "$venv/bin/python" ]; then
+    "${PYTHON_EXE:-python3}" -m venv --system-site-packages "$venv"
+fi
+"$venv/bin/python" -m pip install --quiet --disable-pip-version-check --no-input -r sizing/requirements.txt
+"$venv/bin/python" -c "import skrf, matplotlib, numpy" || { echo "setup: $venv lacks the sizing packages" >&2; exit 1; }

@@ -38,6 +38,7 @@ def collect(folder):
 def main(argv):
     folder = os.path.join(ROOT, "tests")
     sys.path.insert(0, folder)
+    sys.path.insert(1, ROOT)
     misses = read_misses(os.path.join(folder, "misses"))
     selected = argv[1:]
     passed, failed, unlisted, listed = 0, 0, [], []

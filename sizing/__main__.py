@@ -1,0 +1,5 @@
+import sys
+
+from sizing import study
+
+sys.exit(study.main())

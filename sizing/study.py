@@ -1,0 +1,288 @@
+"""The sizing study: ideal sweeps, kit-device choice, and the figures of the choice."""
+import argparse
+import json
+import os
+import time
+
+from sizing import device, ideal, junctions, kit, largesignal, partial, sizes, smallsignal, spiral_geometry, switch
+
+SIZES = os.path.join(kit.ROOT, "designs", "spst.sizes")
+DEVICES = os.path.join(kit.ROOT, "sizing", "devices.csv")
+DOC = os.path.join(kit.ROOT, "doc")
+RUNS = os.path.join(kit.ROOT, "build", "sizing", "study")
+
+# FIXED CHOICES
+FIXED = {
+    "device_finger_um": 10.0,   # widest finger the kit's models are characterised on
+    "device_length_um": 0.45,
+    "spiral_q": 10.0,
+    "gate_feed_kohm": 2.0,
+    "pwell_feed_kohm": 10.0,
+    "nwell_feed_kohm": 10.0,
+    "strap_ohm": 1.0,
+    "ctlb_bypass_pf": 2.0,
+}
+STRAP_LENGTH_UM = 50.0          # source bus to the coplanar ground, TopMetal1
+LEAD_LENGTH_UM = 45.0           # centre tap to M2, TopMetal2
+LEAD_WIDTH_UM = 10.0
+DIVIDER_KOHM = 800.0            # rbias + rdown, at least 730 kohm for 5 uA at 3.63 V
+
+# CHOICE GRIDS
+FINGERS = list(range(36, 58, 2))
+HALF_NH = [0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6]
+COUPLINGS = [0.2, 0.3, 0.4, 0.5]
+BLOCKS_PF = [3.0, 4.0, 6.0]
+BYPASSES_PF = [1.0, 2.0, 4.0]
+RATIOS = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60]
+ISOLATION_TARGET_DB = 35.0
+ISOLATION_MARGIN_DB = 0.5       # kept for mismatch and the drawn layout
+RETURN_TARGET_DB = -12.0
+
+
+class StudyError(Exception):
+    pass
+
+
+def log(message):
+    print(message, flush=True)
+
+
+def strap_estimates(fingers):
+    bus = partial.source_bus_um(FIXED["device_finger_um"], fingers)
+    row = partial.row_um(fingers, FIXED["device_length_um"])
+    bus_ph = partial.strap_ph(row, bus, partial.THICKNESS_UM["Metal2"])
+    strap_ph = partial.strap_ph(STRAP_LENGTH_UM, bus, partial.THICKNESS_UM["TopMetal1"])
+    lead_ph = partial.strap_ph(LEAD_LENGTH_UM, LEAD_WIDTH_UM, partial.THICKNESS_UM["TopMetal2"])
+    return bus_ph + strap_ph, lead_ph
+
+
+def wells_for(fingers, vdd, folder):
+    """Junctions at the lowest reverse bias of the corners, where they are largest."""
+    geometry = junctions.well_geometry(FIXED["device_finger_um"], fingers, FIXED["device_length_um"],
+                                       os.path.join(folder, "wells"))
+    caps = junctions.junction_caps(geometry, vdd, "tt")
+    return geometry, switch.Wells(caps["dpwdnw"], caps["ddnwpsub"], junctions.substrate_ohm(geometry))
+
+
+def base_sizes(fingers):
+    strap_ph, lead_ph = strap_estimates(fingers)
+    values = dict(FIXED)
+    values.update({
+        "device_fingers": float(fingers),
+        "spiral_half_nh": 0.4,
+        "spiral_k": 0.3,
+        "lead_nh": round(lead_ph * 1e-3, 4),
+        "block_pf": 4.0,
+        "gate_bypass_pf": 2.0,
+        "rbias_kohm": DIVIDER_KOHM / 2,
+        "rdown_kohm": DIVIDER_KOHM / 2,
+        "strap_ph": round(strap_ph, 1),
+    })
+    return values
+
+
+def choose_line(corners, folder, lowest_vdd):
+    """Device fingers, half inductance and k: least loss that meets isolation and match."""
+    rows, wells_by_fingers = [], {}
+    for fingers in FINGERS:
+        geometry, wells = wells_for(fingers, lowest_vdd, folder)
+        wells_by_fingers[fingers] = (geometry, wells)
+        trial = base_sizes(fingers)
+        found = smallsignal.choose_devices(trial, [fingers], HALF_NH, COUPLINGS,
+                                           os.path.join(folder, "line"), wells=wells, corners=corners)
+        rows.extend(found)
+    chosen = smallsignal.pick(rows, ISOLATION_TARGET_DB + ISOLATION_MARGIN_DB, RETURN_TARGET_DB)
+    if chosen is None:
+        raise StudyError("no grid point meets isolation and return loss")
+    return chosen, rows, wells_by_fingers
+
+
+def choose_blocks(values, wells, corners, folder):
+    """DC block and gate bypass: least loss with isolation and match still met."""
+    rows = []
+    for block in BLOCKS_PF:
+        for bypass in BYPASSES_PF:
+            trial = dict(values, block_pf=block, gate_bypass_pf=bypass)
+            table = smallsignal.corner_table(trial, [corners["tt"], corners["ff_cold"], corners["ss_hot"]],
+                                             os.path.join(folder, f"block{block:g}_bypass{bypass:g}"), wells=wells)
+            rows.append((block, bypass, table))
+    best, best_loss = None, float("inf")
+    for block, bypass, table in rows:
+        matches = [table[corner][port].db for corner in ("tt", "ff_cold") for port in ("s11_db", "s22_db")]
+        if table["ss_hot"]["iso_db"].db < ISOLATION_TARGET_DB + ISOLATION_MARGIN_DB or max(matches) > RETURN_TARGET_DB:
+            continue
+        loss = max(table["tt"]["il_db"].db, table["ff_cold"]["il_db"].db)
+        if loss < best_loss:
+            best, best_loss = (block, bypass), loss
+    if best is None:
+        raise StudyError("no DC block and gate bypass pair keeps isolation and match")
+    return best, rows
+
+
+def choose_ratio(scan):
+    """Middle of the passing range, or, when none passes, the ratio with the
+    fewest failing corners and then the lowest peak voltage."""
+    if scan.passing:
+        middle = (scan.low + scan.high) / 2
+        return min(scan.passing, key=lambda ratio: (abs(ratio - middle), ratio)), True
+
+    def badness(ratio):
+        results = scan.rows[ratio].values()
+        return (len(scan.failures[ratio]), max(result.largest_v for result in results), ratio)
+
+    return min(scan.rows, key=badness), False
+
+
+def spiral_for(values):
+    whole = spiral_geometry.whole_nh(values["spiral_half_nh"], values["spiral_k"])
+    return spiral_geometry.geometry_for(whole, widths_um=SPIRAL_WIDTHS_UM, spaces_um=SPIRAL_SPACES_UM)
+
+
+def figure(value):
+    return {"db": round(value.db, 4), "ghz": round(value.frequency / 1e9, 4)}
+
+
+def plain(result):
+    """Dataclasses and figures as JSON-ready values."""
+    if hasattr(result, "__dataclass_fields__"):
+        return {name: plain(getattr(result, name)) for name in result.__dataclass_fields__
+                if name not in ("waves",)}
+    if isinstance(result, dict):
+        return {str(key): plain(value) for key, value in result.items()}
+    if isinstance(result, (list, tuple)):
+        return [plain(value) for value in result]
+    if isinstance(result, float):
+        return round(result, 6)
+    return result
+
+
+def heading(choice):
+    return ("Sizes of gintar_spst, read by the Tcl package (gintar::read_sizes) and by sizing/.\n"
+            "Generated by make sizing (sizing/study.py); edit the study, not this file.\n"
+            f"Chosen at the grid point of least loss with {ISOLATION_TARGET_DB:g} + {ISOLATION_MARGIN_DB:g} dB "
+            f"isolation at ss_hot and {RETURN_TARGET_DB:g} dB return loss at tt and ff_cold.")
+
+
+SPIRAL_WIDTHS_UM = (8.0, 9.0, 10.0)
+SPIRAL_SPACES_UM = (2.0, 2.5, 3.0)
+
+
+def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
+    begun = time.monotonic()
+    corners = kit.load_corners()
+    lowest_vdd = min(corner.vdd for corner in corners.values())
+    results = {}
+
+    log("device table")
+    device.main(["--output", DEVICES, "--folder", os.path.join(folder, "devices")])
+
+    log("ideal sweeps and their ngspice agreement")
+    ideal_study = ideal.run(DEVICES, os.path.join(folder, "ideal"))
+    print(ideal.report(ideal_study))
+    if not ideal_study.agreement.passed:
+        raise StudyError("Python and ngspice disagree on the ideal networks")
+    from sizing import plots
+    plots.stage_plot(ideal_study.stages, os.path.join(doc, "sizing_stages.png"))
+    plots.coupling_plot(ideal_study.coupling, os.path.join(doc, "sizing_coupling.png"))
+    results["ideal"] = {"stages": ideal_study.stage_table(), "coupling": ideal_study.coupling_table(),
+                        "agreement": ideal_study.agreement.summary()}
+
+    log("device, line and coupling on the kit-device schematic")
+    chosen, rows, wells_by_fingers = choose_line(corners, os.path.join(folder, "line"), lowest_vdd)
+    fingers = int(chosen["fingers"])
+    values = base_sizes(fingers)
+    values.update(spiral_half_nh=float(chosen["half_nh"]), spiral_k=float(chosen["k"]))
+    geometry, wells = wells_by_fingers[fingers]
+    results["line"] = {"chosen": plain({key: (figure(value) if hasattr(value, "db") else value)
+                                        for key, value in chosen.items()}),
+                       "rows": len(rows), "geometry": geometry, "wells": plain(wells)}
+
+    log("DC blocks and gate bypass")
+    (block, bypass), block_rows = choose_blocks(values, wells, corners, os.path.join(folder, "blocks"))
+    values.update(block_pf=block, gate_bypass_pf=bypass)
+    results["blocks"] = [{"block_pf": b, "bypass_pf": g,
+                          "table": {name: {key: figure(value) for key, value in figs.items()}
+                                    for name, figs in table.items()}} for b, g, table in block_rows]
+
+    log("line bias divider")
+    scan = largesignal.divider_scan(values, list(corners.values()), RATIOS, os.path.join(folder, "divider"),
+                                    total_kohm=DIVIDER_KOHM, wells=wells)
+    largesignal.print_scan(scan)
+    ratio, met = choose_ratio(scan)
+    values = largesignal.with_divider(values, ratio, DIVIDER_KOHM)
+    results["divider"] = {"ratio": ratio, "met": met, "passing": scan.passing,
+                          "failures": {str(key): value for key, value in scan.failures.items()},
+                          "rows": plain(scan.rows)}
+
+    log("spiral geometry")
+    spiral = spiral_for(values)
+    values.update(spiral_turns=float(spiral.turns), spiral_outer_um=spiral.outer_um,
+                  spiral_width_um=spiral.width_um, spiral_space_um=spiral.space_um)
+    results["spiral"] = plain(spiral)
+
+    ordered = {name: values[name] for name in ORDER}
+    sizes.write(sizes_path, ordered, heading(chosen))
+    log(f"sizes written to {sizes_path}")
+
+    log("figures of the choice")
+    results["corners"] = {name: {key: figure(value) for key, value in figs.items()} for name, figs in
+                          smallsignal.corner_table(values, list(corners.values()),
+                                                   os.path.join(folder, "corners"), wells=wells).items()}
+    gain = smallsignal.line_bias_gain(values, corners["tt"], os.path.join(folder, "linebias"), wells=wells)
+    results["line_bias_gain"] = plain(gain)
+    table, caught = smallsignal.fault_isolation(values, list(corners.values()), os.path.join(folder, "faults"),
+                                                wells=wells)
+    results["faults"] = {"table": plain(table), "caught": plain(caught)}
+
+    results["p1db"] = {}
+    for name in ("tt", "ff_hot"):
+        result = largesignal.p1db(values, corners[name], os.path.join(folder, "p1db"), wells=wells)
+        largesignal.print_compression(result)
+        results["p1db"][name] = plain(result)
+    windows = {}
+    for window_ns in (largesignal.WINDOW_NS, 1000.0):
+        result = largesignal.p1db(values, corners["ff_hot"], os.path.join(folder, f"window_{window_ns:g}"),
+                                  window_ns=window_ns, wells=wells, powers_dbm=WINDOW_POWERS_DBM,
+                                  max_windows=WINDOW_COUNTS[window_ns])
+        largesignal.print_compression(result)
+        windows[f"{window_ns:g}"] = plain(result)
+    results["p1db_windows"] = windows
+
+    stresses = {}
+    for name, corner in corners.items():
+        for state in ("pass", "block"):
+            result = largesignal.stress(values, corner, state, os.path.join(folder, "stress"), wells=wells)
+            stresses[f"{name} {state}"] = plain(result)
+    results["stress"] = stresses
+
+    edges = largesignal.switching(values, corners["ss_cold"], os.path.join(folder, "switching"), wells=wells)
+    largesignal.print_edges("ss_cold", edges)
+    results["switching"] = plain(edges)
+
+    results["sizes"] = ordered
+    results["seconds"] = round(time.monotonic() - begun, 1)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "results.json"), "w", encoding="utf-8") as handle:
+        json.dump(results, handle, indent=1)
+    log(f"study done in {results['seconds']:.0f} s, results in {os.path.join(folder, 'results.json')}")
+    return results
+
+
+ORDER = ["device_finger_um", "device_fingers", "device_length_um", "spiral_half_nh", "spiral_k", "spiral_q",
+         "spiral_turns", "spiral_outer_um", "spiral_width_um", "spiral_space_um", "lead_nh", "block_pf",
+         "gate_bypass_pf", "ctlb_bypass_pf", "gate_feed_kohm", "pwell_feed_kohm", "nwell_feed_kohm",
+         "rbias_kohm", "rdown_kohm", "strap_ohm", "strap_ph"]
+WINDOW_POWERS_DBM = (0.0, 12.0, 21.0, 25.0, 27.0)
+WINDOW_COUNTS = {largesignal.WINDOW_NS: largesignal.MAX_WINDOWS, 1000.0: largesignal.RESTART_WINDOWS}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sizing")
+    parser.add_argument("--folder", default=RUNS)
+    options = parser.parse_args(argv)
+    try:
+        run(options.folder)
+    except (StudyError, kit.SimError, largesignal.LargeSignalError, smallsignal.SmallSignalError) as problem:
+        print(f"sizing: {problem}", flush=True)
+        return 1
+    return 0

@@ -25,8 +25,9 @@ CI runs `.ci/run`, which calls `make setup` and `make test` and then prints the 
 | netgen | LVS, inside signoff |
 | signoff | the project's sign-off |
 | IHP SG13G2 in `$PDK_ROOT` | models, rules, Magic tech |
+| scikit-rf 2.3.0, matplotlib 3.11.2 (with numpy and scipy) | the sizing study |
 
-`make setup` installs the Debian packages the flow uses (make, python3) and stops with a message when a tool that comes with the machine is missing. No Python package beyond the standard library and the KLayout module is used yet.
+`make setup` installs the Debian packages the flow uses (make, python3) and stops with a message when a tool that comes with the machine is missing. It then makes a Python venv in `build/venv` that also sees the KLayout module of `$PYTHON_EXE`, and installs the pinned packages of `sizing/requirements.txt` into it from PyPI (scikit-rf 2.3.0 and matplotlib 3.11.2, which bring numpy and scipy). The own tests and the sizing study run in that venv.
 
 signoff is the sign-off of this project. A design is signed off only when the last line of `signoff run` on its configuration is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
