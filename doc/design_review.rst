@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan for the 5 GHz SPST shunt switch and its driver are recorded here. The tables below list the findings of both reviews and what covers each of them. The first review worked concrete cases through the plan, mostly with ngspice runs on variants of the first-sizing deck (ideal inductors, kit device models). Its fixes are now part of the architecture. The second review was made from a reading of the plan and the specification, without simulation.
+Three reviews of the plan for the 5 GHz SPST shunt switch and its driver are recorded here. The tables below list the findings of each review and what covers each of them. The first review worked concrete cases through the plan, mostly with ngspice runs on variants of the first-sizing deck (ideal inductors, kit device models). Its fixes are now part of the architecture. The second review was made from a reading of the plan and the specification, without simulation. The third was made on the plan as changed after the second.
 
 A finding is covered by the test or run that must show the fault gone. Until that exists, the finding keeps its row in the pending list, and the row is named in the last column.
 
@@ -21,7 +21,7 @@ First review
      - In the pass state the gates were fed through 10 kohm and left floating. Each gate follows about half of the line swing, so the off devices conduct on the positive peaks and the 14 kohm bias feed cannot resupply the line. At steady state and 12 dBm the line falls from vdd to 0.03 to 0.1 V (tt), and P1dB is 14 to 15 dBm at tt, ff_hot and ff_cold. The earlier figure of 0.39 dB at 18 dBm came from a 3 to 6 ns window, which is 1/20 of the bias time constant.
      - major
      - Every gate is held at RF ground by a MIM to vss (1 to 4 pF) and fed through about 2 kohm. With 1 pF at tt the line holds 3.2 V and compression at 21 dBm is 0.04 dB. With 4 pF at ff_hot it holds 2.63 V and compression at 18 dBm is 0.01 dB. Small-signal loss rises by 0.06 to 0.1 dB. The p1db bench starts from the operating point, takes a point only once the line mean is steady, and prints the line DC, the ctl_b current and the peak Vds and Vgd (the architecture, sections Switch and Benches).
-     - p1db bench at ff_hot with a short and a 1 us window agreeing within 0.2 dB, and the self-biasing RC known-answer case in the bench tests. Not built, gintar:review:1.
+     - p1db bench at ff_hot with a short and a 1 us window agreeing within 0.2 dB, and the self-biasing RC known-answer case in the bench tests. On the schematic of the sizing study (make sizing) the 1 pF bypass holds the line, P1dB is 24.65 dBm at tt and 23.89 dBm at ff_hot, and 25 ns and 1 us windows agree within 0.001 dB. The rectifier case is test_rectified_line_is_waited_for. The bench of the switch is not built, gintar:review:1.
    * - 2
      - Planted fault "line bias resistor shorted" with a normal driver. The centre tap then sees only the output resistance of the ctl_b buffer. A 2 um pmos adds 0.06 dB and a 10 um one adds 0.35 dB, against about 1.4 dB of margin to the 2.5 dB insertion loss row, so the fault is not caught. Sizing the driver up only to catch the fault was ruled out.
      - major
@@ -36,7 +36,7 @@ First review
      - Isolation at ss_hot. Ron of a 300 um device rises from 4.66 ohm (tt) to 7.26 ohm (2.97 V, 125 C), and isolation falls from 38.5 to 32.0 dB before extraction. Strap resistance of 0.5 and 1 ohm per device brings it to 31.0 and 30.2 dB against the 30 dB row.
      - major
      - Devices are sized for isolation at ss_hot with an extraction allowance of 1 ohm per device, aiming at 35 dB there.
-     - sparams at ss_hot on the extracted netlist. Not built, gintar:review:4.
+     - sparams at ss_hot on the extracted netlist. The sizing study sized for it: 35.54 dB at ss_hot on the schematic with 1 ohm and 49.7 pH per device and the well junctions (make sizing). The extracted switch is not built, gintar:review:4.
    * - 5
      - CI time. A settled 400 ns transient at 5.8 GHz takes 14 to 25 s with merged devices and 203 s with 90 separate fingers. Six power points at 7 corners then take 14 to 142 minutes before anything else runs, against a 60 minute limit on a machine that may have only 2 cores.
      - major
@@ -51,7 +51,7 @@ First review
      - Return loss with the example spiral. Three turns, 160 um across and 8 um wide, give 1.73 to 1.91 nH by the current sheet expression, where the first sizing assumed about 1.1 to 1.4 nH. S11 is then -9.1 to -10.0 dB at tt and ff_cold with a Q of 10.
      - minor
      - The spiral is sized from the inductance that the sizing study requires. L, k and area are treated as one budget.
-     - sparams at ff_cold with the spiral model as drawn. Not built, gintar:review:7.
+     - sparams at ff_cold with the spiral model as drawn. The sizing study chose 0.45 nH halves with k = 0.3 and a spiral of 3 turns, 122 um across (1.17 nH whole), with return loss of -23.6 dB or better at every corner on the schematic (make sizing). The drawn spiral is not built, gintar:review:7.
    * - 8
      - Driver static current. In the pass state the off devices leak up to 89 nA (ff_hot) into ctl_b through rbias, and this would be counted in the supply current of the driver.
      - minor
@@ -61,7 +61,7 @@ First review
      - Halved-width fault. Halving only the middle device gives 31.1 dB at ss_hot, which passes.
      - minor
      - The fault halves the width shared by all three devices (22.7 dB with the first sizing). The corner at which each fault is caught is recorded below.
-     - Planted fault on spec:isolation. Not built, gintar:review:9 (fault row gintar:fault:halved_width).
+     - Planted fault on spec:isolation. On the schematic of the sizing study the shared width halved falls below 30 dB at ss_hot, ff_hot and fs_hot (make sizing). The fault entry is not built, gintar:review:9 (fault row gintar:fault:halved_width).
    * - 10
      - Line bias gain. With floating gates, biasing the line cost loss (0.314 dB against 0.270 dB with the line at 0 V), so the reported gain can be negative.
      - minor
@@ -97,13 +97,13 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - blocker (a device above breakdown)
      - Bias the line near vdd/2 in the pass state, for example with a rhigh divider from ctl_b. Make the peak Vds and Vgd at 12 dBm, compared with the rating of the kit, a failing project check.
      - The switch is not built. The case holds for the plan: the one-device run above gives 4.80 V at 12 dBm, above the 3.63 V supply, and 6.01 V at 18 dBm, above the 5.2 V breakdown.
-     - Not built, gintar:review2:1.
+     - The divider of the sizing study (a = 0.45) keeps every pass-state peak at or below 2.91 V (make sizing). The block state exceeds 3.3 V, gintar:sizing:block_stress. The off_stress row is not built, gintar:review2:1.
    * - 2
      - Isolation is signed off without the resistance and inductance of the straps and ground. A shared coplanar ground of 30 pH between M1 and M3 (about 1.1 ohm at 5.85 GHz) alone limits isolation to about 29 dB, below the 30 dB row.
      - major
      - Put the strap and ground resistance and the partial inductances of the drawn ground, the straps and the centre tap lead into the netlist that the spec rows simulate. Give M1 and M3 separate ground returns.
      - The switch is not built. The shunt primitive is already signed off with wire resistance extracted (parasitics "rc"). This covers the straps of the device itself but not the ground of the switch.
-     - Not built, gintar:review2:2.
+     - The sizing study carries 1 ohm and 49.7 pH in a separate return per device (make sizing). The drawn ground is not built, gintar:review2:2.
    * - 3
      - The junctions of the isolation well (p-well to buried layer and buried layer to substrate) are in no simulated netlist, so the p-well floats only in simulation. A well of about 1,500 um2 at a few tenths of fF/um2 gives hundreds of fF, which is about 100 ohm at 5.5 GHz against the 10 kohm feed.
      - major
@@ -122,6 +122,46 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - Put the temperature coefficient and the worst sheet resistance into the model. Test Q at 27 C and 125 C against a hand calculation.
      - The spiral is not built.
      - Not built, gintar:review2:5.
+
+Review of the changed plan
+--------------------------
+
+After the second review the plan changed: the line follows ctl_b through a divider near vdd/2, make pex adds the isolation-well junctions, M1 and M3 get their own ground returns, the spiral resistance follows temperature and the metal corners, and a project check holds the rhigh layers of the GDS to the .mag view. The changed plan was given, with the requirements, to one reviewer who had no part in it, who worked small ngspice runs and a Magic GDS test. Its findings continue the numbering of the first review.
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - make pex was to add the partial inductances of the ground straps and the centre tap lead as inductors. signoff accepts only kit devices, resistors and capacitors in a project's own extracted netlist, so every row of the switch would have ended as an error from the first build with the spiral.
+     - blocker
+     - make pex adds no inductor. The lead inductance becomes an instance parameter of the spiral model. The strap inductance stays in the sizing study, where 50 pH per shunt raised isolation (30.8 to 32.4 dB at 5.15 GHz in an ideal network), so leaving it out of the signed-off netlist errs on the safe side for isolation. The study checks return loss with it in place.
+     - The sizing study (doc/sizing.md, make sizing) carries 1 ohm and 49.7 pH in each device's own ground return, and return loss stays at -23.6 dB or better at every corner with them. The lead enters the study as a 22.5 pH inductor. The lead as a parameter of the spiral model and the switch signed off on make pex's netlist are not built, gintar:review:11.
+   * - 12
+     - Planted fault "rbias shorted" with ``build = "make gds pex"``. The re-extracted netlist joins ctl_b to the centre tap, signoff's comparison with the schematic fails, and the insertion loss row ends as an error, which the faults check does not count as a catch. The opened centre tap and a layout-only halved width fail the same way.
+     - major
+     - Two ``[[fault]]`` entries for each such fault: a patch that damages the layout alone and must fail lvs, and a patch that makes the same change in the layout and in the schematic writer, so that the netlists match and the spec row must fail. The halved width patches designs/spst.sizes.
+     - The faults check of signoff/spst.toml. Not built, gintar:review:12. The study gives the isolation of both schematic faults at every corner (below).
+   * - 13
+     - Line bias at a return loss of 10 dB. A line peak of 1.66 V at 12 dBm needs a ratio of at least 0.559 to keep the line above 0 V at 2.97 V, which gives 3.69 V across the device at 3.63 V. The drains swing more than the ports (1.18 times the incident wave at M1). In the block state the on devices hold 3.63 V on the gate while M1's drain carries 0.155 V of RF, so Vgd reaches about 3.79 V, which a pass-state row never sees.
+     - major
+     - The ratio is chosen from the peaks at the device nodes. Its lower bound is physical: the off device must not conduct and its drain junction must not be forward biased by more than 0.3 V, at ss_cold and ff_hot. off_stress covers both states at 12 dBm.
+     - Settled on the schematic by the divider scan of the sizing study (doc/sizing.md, make sizing). Ratios from 0.30 to 0.55 meet the 3.3 V rating and the lower bound, and a = 0.45 has the largest least margin (0.21 V, conduction at ff_hot). The block state exceeds 3.3 V at tt, ff_cold and sf_cold (up to 3.75 V Vgd), which no ratio changes, gintar:sizing:block_stress. The off_stress row on the extracted switch is not built, gintar:review:13.
+   * - 14
+     - gintar_spst holds inductor3, so signoff runs the kit's KLayout LVS deck on its GDS. A GDS written by Magic from the .mag has no nSD or EXTBlock on rhigh, so rbias and rdown extract as plain poly and join ctl_b, the centre tap and vss. The deck also drops a poly resistor that lies over nBuLay.
+     - minor
+     - The spst configuration names the GDS after the KLayout layer step, the resistor layer check reads the same file, and every rhigh body stays off nBuLay.
+     - spst lvs and checks/resistor_layers.py on the spst GDS. Not built, gintar:review:14.
+   * - 15
+     - Only the spiral metal followed temperature. A 1 ohm strap from Magic is 1.38 ohm at 125 C, and isolation at ss_hot read about 0.65 dB high in an ideal network (30.8 against 30.2 dB).
+     - minor
+     - make pex gives every extracted metal resistor the metal's temperature coefficient.
+     - sparams at ss_hot on make pex's netlist, and one test of a strap at 125 C against a hand calculation. Not built, gintar:review:15. In the sizing study the 1 ohm strap allowance already carries the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), 1.36 ohm at 125 C.
 
 Guard ring check
 ----------------
@@ -205,6 +245,91 @@ The first form of the check was probed with 30 constructed GDS cases, written to
      - None. The rule and the verdict are right.
      - listed here
 
+Sizing study probe
+------------------
+
+The measurement and comparison code of the sizing study (sizing/) was probed with constructed inputs written to break it: unequal values in both orders, values just past each limit, NaN and inf, unsorted and repeated times, rounded band edges, and malformed size files read by both the Tcl and the Python reader. The cases below failed. The probe's tests are in tests/test_sizing_probe.py, and each case is held there. Rounded band edges, CRLF files, unsorted time, compression curves that cross 1 dB twice, and 20,000-line size files gave the right answer before the fixes.
+
+.. list-table:: Probe of the sizing study
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - settled_run with three first windows and restarts, on a line whose window means run 1.0, 0.8, 0.7, 0.65, 0.655, 0.7. Window 4 was taken as settled, though window 5 of the same run lies 45 mV higher.
+     - major
+     - A window is taken only when every later window of the run agrees with it within 10 mV.
+     - test_settled_run_refuses_turning_point, test_line_that_turns_back_is_not_taken
+   * - 2
+     - Agreement of -20.0 against -20.1000004 dB passed, because the difference was rounded to 1e-6 dB before the 0.1 dB limit.
+     - minor
+     - The limit is applied with a relative margin of 1e-12, enough for the binary form of 0.1 only.
+     - test_agreement_just_past_limit_by_half_a_microdecibel
+   * - 3
+     - A point such as ("5.5 GHz", -20) in the agreement raised a bare ValueError naming neither side nor place.
+     - minor
+     - An unreadable point raises the comparison's own error with its place.
+     - test_agreement_unreadable_point_raises_its_own_error
+   * - 4
+     - figures() given a block-state sweep filed under pass returned 40 dB of insertion loss.
+     - minor
+     - A sweep filed under the other state is refused.
+     - test_figures_refuse_sweep_filed_under_other_state
+   * - 5
+     - worst() with an unknown pick returned the first point in the band.
+     - minor
+     - An unknown pick is refused.
+     - test_worst_refuses_unknown_pick
+   * - 6
+     - pick() chose a row whose isolation at ss_hot was NaN.
+     - minor
+     - A row with a figure that is not a number stops the choice.
+     - test_pick_skips_row_without_isolation_figure
+   * - 7
+     - crossing() returned a time before its start time when the crossing sample lay after it.
+     - minor
+     - The interpolated crossing time is held to the start time.
+     - test_crossing_not_before_after
+   * - 8
+     - input_p1db() with a NaN compression returned no P1dB.
+     - minor
+     - A power or compression that is not a number raises.
+     - test_p1db_with_unreadable_point_is_not_none
+   * - 9
+     - Peaks read on 40 samples a period were up to 0.31 % of the swing low, in the passing sense against the 3.3 V rating.
+     - minor
+     - Peaks and troughs are refined by a parabola through the extreme sample and its neighbours.
+     - test_stress_peak_between_samples
+   * - 10
+     - Size files: list quoting, braces, form feeds and no-break spaces, a byte order mark, 1e400, 010 and 0x10 were read differently by the Tcl and Python readers, or read at all.
+     - minor
+     - Both readers match one line pattern. A value is a decimal number without a leading zero or a word that starts with a letter, and anything else is refused by both.
+     - test_sizes_tcl_list_quoting, test_sizes_unbalanced_brace, test_sizes_unicode_line_breaks_and_spaces, test_sizes_byte_order_mark, test_sizes_infinite_value_refused, test_sizes_radix_prefix_read_alike
+   * - 11
+     - sizes.write() wrote a value with a space or a newline, which read back as something else.
+     - minor
+     - write() refuses a value that would not read back.
+     - test_sizes_written_value_reads_back
+   * - 12
+     - The device table reader of sizing/device.py took a negative Ron, a zero Coff and a negative Roff.
+     - minor
+     - Every figure and size must be positive.
+     - test_device_readers_refuse_non_positive_figures
+   * - 13
+     - A descending frequency list passed to the ideal decks gave an unclear error from the parser.
+     - minor
+     - The grid is refused as not ascending.
+     - test_sweep_points_refuse_descending_grid
+   * - 14
+     - The ideal-network table reader accepts a width 1e-3 off its finger count and two rows 1e-7 um apart, where the device reader refuses both.
+     - minor
+     - None yet. No generated table holds either, and the case is listed in tests/misses.
+     - test_device_readers_agree_on_width (listed miss)
+
 Corners at which faults are caught
 ----------------------------------
 
@@ -219,10 +344,10 @@ The faults of the architecture (section Planted faults) are listed below. The tw
      - Caught at
    * - Width shared by all three shunt devices halved
      - spec:isolation
-     - not built, gintar:fault:halved_width
+     - not built, gintar:fault:halved_width. On the schematic of the sizing study it is caught at ss_hot, ff_hot and fs_hot.
    * - Centre tap lead opened in the assembly
      - lvs and spec:isolation
-     - not built, gintar:fault:centre_tap_open
+     - not built, gintar:fault:centre_tap_open. On the schematic of the sizing study the middle device disconnected still gives 30.24 dB at ss_hot, so the isolation half would not be caught at any corner.
    * - Line bias resistor shorted in the layout
      - lvs and spec:insertion_loss
      - not built, gintar:fault:rbias_short

@@ -34,9 +34,9 @@ class Agreement:
 
     @property
     def passed(self):
-        # Judged at 1e-6 dB so that a difference of exactly 0.1 dB, which binary
-        # floating point can land a few ulp above 0.1, passes.
-        return round(self.worst.difference, 6) <= self.limit
+        # A difference of exactly 0.1 dB can land a few ulp above 0.1 in binary
+        # floating point, so it is judged with a margin of that size only.
+        return self.worst.difference <= self.limit * (1 + 1e-12)
 
     def table(self):
         lines = ["| sweep | network | state | quantity | worst at (GHz) | Python (dB) | ngspice (dB) | difference (dB) |",
@@ -61,8 +61,12 @@ def checked(points, where):
     if not points:
         raise AgreementError(f"{where}: no points")
     ordered = []
-    for frequency, value in points:
-        frequency, value = float(frequency), float(value)
+    for point in points:
+        try:
+            frequency, value = point
+            frequency, value = float(frequency), float(value)
+        except (TypeError, ValueError) as problem:
+            raise AgreementError(f"{where}: unreadable point {point!r}") from problem
         if not (math.isfinite(frequency) and math.isfinite(value)):
             raise AgreementError(f"{where}: non-finite point ({frequency}, {value})")
         ordered.append((frequency, value))

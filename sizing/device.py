@@ -168,6 +168,9 @@ def read_devices(path):
         if not corner:
             raise DeviceError(f"{where}: no corner name")
         values = {name: number(record[name], f"{where}, {name}") for name in COLUMNS[1:]}
+        for name in COLUMNS[1:]:
+            if not values[name] > 0:
+                raise DeviceError(f"{where}: {name} {record[name].strip()} is not positive")
         fingers = values["fingers"]
         if fingers != int(fingers) or fingers < 1:
             raise DeviceError(f"{where}: finger count {record['fingers']} is not a positive whole number")

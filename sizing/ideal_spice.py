@@ -90,6 +90,8 @@ def sweep_points(frequencies):
     frequencies = np.asarray(frequencies, dtype=float)
     if len(frequencies) < 2:
         raise ValueError("an AC sweep needs at least two frequencies")
+    if not frequencies[-1] > frequencies[0]:
+        raise ValueError("the frequency list is not ascending")
     uniform = np.linspace(frequencies[0], frequencies[-1], len(frequencies))
     if np.max(np.abs(frequencies - uniform)) > FREQUENCY_TOLERANCE:
         raise ValueError("the frequency list is not a uniform ascending grid")

@@ -146,12 +146,33 @@ def window_mean(times, values, start, stop):
     return float(np.trapezoid(y, t) / (stop - start))
 
 
+def extreme(times, values, start, stop, sense):
+    """Greatest (sense 1) or least (sense -1) value, with a parabola through the
+    extreme sample and its neighbours, because at 40 samples a period a sine
+    peak can fall between samples and read up to 0.3 % of its swing short."""
+    t, y = span(times, values, start, stop)
+    index = int(np.argmax(sense * y))
+    best = float(y[index])
+    if 0 < index < len(y) - 1:
+        (t0, t1, t2), (y0, y1, y2) = t[index - 1:index + 2], y[index - 1:index + 2]
+        denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+        if denominator != 0:
+            a = (t2 * (y1 - y0) + t1 * (y0 - y2) + t0 * (y2 - y1)) / denominator
+            b = (t2 * t2 * (y0 - y1) + t1 * t1 * (y2 - y0) + t0 * t0 * (y1 - y2)) / denominator
+            if sense * a < 0:
+                vertex = -b / (2 * a)
+                if t0 < vertex < t2:
+                    c = y1 - a * t1 * t1 - b * t1
+                    best = sense * max(sense * best, sense * float(a * vertex * vertex + b * vertex + c))
+    return best
+
+
 def window_peak(times, values, start, stop):
-    return float(np.max(span(times, values, start, stop)[1]))
+    return extreme(times, values, start, stop, 1.0)
 
 
 def window_least(times, values, start, stop):
-    return float(np.min(span(times, values, start, stop)[1]))
+    return extreme(times, values, start, stop, -1.0)
 
 
 def uniform(times, values, frequency, points):
@@ -202,13 +223,13 @@ def crossing(times, values, level, after, rising):
     sense = 1.0 if rising else -1.0
     beyond = sense * (values - level) >= 0
     passes = np.nonzero(beyond[1:] & ~beyond[:-1])[0] + 1
-    passes = passes[times[passes] >= after]
-    if len(passes) == 0:
-        direction = "rise" if rising else "fall"
-        raise LargeSignalError(f"never {direction}s through {level:.6g} after {after:.6g} s")
-    index = passes[0]
-    t0, t1, y0, y1 = times[index - 1], times[index], values[index - 1], values[index]
-    return float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+    for index in passes:
+        t0, t1, y0, y1 = times[index - 1], times[index], values[index - 1], values[index]
+        found = float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+        if found >= after:
+            return found
+    direction = "rise" if rising else "fall"
+    raise LargeSignalError(f"never {direction}s through {level:.6g} after {after:.6g} s")
 
 
 def change_time(times, values, initial, final, after, fraction=0.9):
@@ -220,9 +241,10 @@ def change_time(times, values, initial, final, after, fraction=0.9):
 
 
 def settled_window(means, tolerance=SETTLE_V):
-    """Index of the first window whose mean is within tolerance of the window before, or None."""
+    """Index of the first window whose mean is within tolerance of the window
+    before and of every later window of the run, or None."""
     for index in range(1, len(means)):
-        if abs(means[index] - means[index - 1]) <= tolerance:
+        if all(abs(mean - means[index]) <= tolerance for mean in [means[index - 1]] + list(means[index + 1:])):
             return index
     return None
 
@@ -231,6 +253,8 @@ def input_p1db(powers_dbm, compressions_db, target_db=1.0):
     """Input power at the target compression, interpolated between the points around it, or None."""
     if len(powers_dbm) != len(compressions_db) or len(powers_dbm) < 2:
         raise LargeSignalError("need two or more power points with one compression each")
+    if not all(math.isfinite(value) for value in list(powers_dbm) + list(compressions_db)):
+        raise LargeSignalError("a power or compression is not a number")
     pairs = sorted(zip(powers_dbm, compressions_db))
     if any(pairs[index][0] == pairs[index + 1][0] for index in range(len(pairs) - 1)):
         raise LargeSignalError("a power is given twice")

@@ -21,7 +21,7 @@ Z0 = 50.0
 STATES = ("pass", "block")
 FAULTS = ("halved_width", "middle_open")
 CHOICE_RUNS = (("tt", "pass"), ("ff_cold", "pass"), ("ss_hot", "block"))
-PARALLEL = 2                  # ngspice processes at once
+PARALLEL = 2                  # ngspice processes at once; the study sets its own
 SLACK = 1e-6                  # relative, for matching a frequency to the grid or a band edge
 SIZES = os.path.join(kit.ROOT, "designs", "spst.sizes")
 RUNS = os.path.join(kit.ROOT, "build", "sizing", "smallsignal")
@@ -211,6 +211,8 @@ def in_band(frequency, band=BAND):
 
 def worst(frequency, values, pick, band=BAND):
     """The greatest or least value inside the band, with its frequency."""
+    if pick not in ("max", "min"):
+        raise SmallSignalError(f"unknown pick '{pick}', expected max or min")
     inside = np.flatnonzero(in_band(frequency, band))
     if inside.size == 0:
         raise SmallSignalError(f"no point inside {band[0]:g} to {band[1]:g} Hz")
@@ -239,6 +241,9 @@ def figures(result, band=BAND):
     unknown = set(sweeps) - set(STATES)
     if unknown or not sweeps:
         raise SmallSignalError(f"expected sweeps of the pass and block states, got {sorted(sweeps)}")
+    for state, sweep in sweeps.items():
+        if isinstance(sweep, Sweep) and sweep.state and sweep.state != state:
+            raise SmallSignalError(f"a sweep of the {sweep.state} state is filed under {state}")
     values = {}
     if "pass" in sweeps:
         sweep = sweeps["pass"]
@@ -391,6 +396,10 @@ def pick(rows, isolation_db=35.0, return_db=-12.0):
     best, best_loss = None, math.inf
     for row in rows:
         matches = [row[f"{port}_db_{corner}"].db for port in ("s11", "s22") for corner in ("tt", "ff_cold")]
+        figures_used = matches + [row["iso_db_ss_hot"].db, row["il_db_tt"].db, row["il_db_ff_cold"].db]
+        if not all(math.isfinite(value) for value in figures_used):
+            raise SmallSignalError(f"row {row.get('fingers')}, {row.get('half_nh')} nH, k {row.get('k')} "
+                                   "holds a figure that is not a number")
         if row["iso_db_ss_hot"].db < isolation_db or max(matches) > return_db:
             continue
         loss = max(row["il_db_tt"].db, row["il_db_ff_cold"].db)

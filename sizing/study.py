@@ -4,7 +4,7 @@ import json
 import os
 import time
 
-from sizing import device, ideal, junctions, kit, largesignal, partial, sizes, smallsignal, spiral_geometry, switch
+from sizing import device, ideal, junctions, kit, largesignal, partial, report, sizes, smallsignal, spiral_geometry, switch
 
 SIZES = os.path.join(kit.ROOT, "designs", "spst.sizes")
 DEVICES = os.path.join(kit.ROOT, "sizing", "devices.csv")
@@ -34,6 +34,7 @@ COUPLINGS = [0.2, 0.3, 0.4, 0.5]
 BLOCKS_PF = [3.0, 4.0, 6.0]
 BYPASSES_PF = [1.0, 2.0, 4.0]
 RATIOS = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60]
+WORKERS = 6                     # ngspice runs at once, one thread each
 ISOLATION_TARGET_DB = 35.0
 ISOLATION_MARGIN_DB = 0.5       # kept for mismatch and the drawn layout
 RETURN_TARGET_DB = -12.0
@@ -119,18 +120,22 @@ def choose_blocks(values, wells, corners, folder):
     return best, rows
 
 
+def margins(results, lower_corners=largesignal.LOWER_CORNERS):
+    """Least margin of a ratio: to the rating at every corner, and to conduction
+    and to forward bias at the corners of the lower bound."""
+    least = min(largesignal.RATING_V - result.largest_v for result in results.values())
+    for name in lower_corners:
+        result = results[name]
+        least = min(least, result.conduction_margin_v, largesignal.FORWARD_LIMIT_V - result.forward_v)
+    return least
+
+
 def choose_ratio(scan):
-    """Middle of the passing range, or, when none passes, the ratio with the
-    fewest failing corners and then the lowest peak voltage."""
-    if scan.passing:
-        middle = (scan.low + scan.high) / 2
-        return min(scan.passing, key=lambda ratio: (abs(ratio - middle), ratio)), True
-
-    def badness(ratio):
-        results = scan.rows[ratio].values()
-        return (len(scan.failures[ratio]), max(result.largest_v for result in results), ratio)
-
-    return min(scan.rows, key=badness), False
+    """The passing ratio with the largest least margin, or, when none passes,
+    the ratio with the largest least margin, which is then negative."""
+    candidates = scan.passing or list(scan.rows)
+    chosen = max(candidates, key=lambda ratio: (margins(scan.rows[ratio]), -ratio))
+    return chosen, bool(scan.passing)
 
 
 def spiral_for(values):
@@ -152,7 +157,7 @@ def plain(result):
     if isinstance(result, (list, tuple)):
         return [plain(value) for value in result]
     if isinstance(result, float):
-        return round(result, 6)
+        return float(f"{result:.7g}")
     return result
 
 
@@ -169,6 +174,7 @@ SPIRAL_SPACES_UM = (2.0, 2.5, 3.0)
 
 def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
     begun = time.monotonic()
+    smallsignal.PARALLEL = WORKERS
     corners = kit.load_corners()
     lowest_vdd = min(corner.vdd for corner in corners.values())
     results = {}
@@ -195,7 +201,9 @@ def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
     geometry, wells = wells_by_fingers[fingers]
     results["line"] = {"chosen": plain({key: (figure(value) if hasattr(value, "db") else value)
                                         for key, value in chosen.items()}),
-                       "rows": len(rows), "geometry": geometry, "wells": plain(wells)}
+                       "rows": [plain({key: (figure(value) if hasattr(value, "db") else value)
+                                       for key, value in row.items()}) for row in rows],
+                       "geometry": geometry, "wells": plain(wells)}
 
     log("DC blocks and gate bypass")
     (block, bypass), block_rows = choose_blocks(values, wells, corners, os.path.join(folder, "blocks"))
@@ -206,11 +214,13 @@ def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
 
     log("line bias divider")
     scan = largesignal.divider_scan(values, list(corners.values()), RATIOS, os.path.join(folder, "divider"),
-                                    total_kohm=DIVIDER_KOHM, wells=wells)
+                                    total_kohm=DIVIDER_KOHM, wells=wells, workers=WORKERS)
     largesignal.print_scan(scan)
     ratio, met = choose_ratio(scan)
     values = largesignal.with_divider(values, ratio, DIVIDER_KOHM)
+    values["rbias_kohm"], values["rdown_kohm"] = round(values["rbias_kohm"], 3), round(values["rdown_kohm"], 3)
     results["divider"] = {"ratio": ratio, "met": met, "passing": scan.passing,
+                          "margins": {str(key): round(margins(rows), 4) for key, rows in scan.rows.items()},
                           "failures": {str(key): value for key, value in scan.failures.items()},
                           "rows": plain(scan.rows)}
 
@@ -236,26 +246,29 @@ def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
 
     results["p1db"] = {}
     for name in ("tt", "ff_hot"):
-        result = largesignal.p1db(values, corners[name], os.path.join(folder, "p1db"), wells=wells)
+        result = largesignal.p1db(values, corners[name], os.path.join(folder, "p1db"), wells=wells,
+                                  workers=WORKERS)
         largesignal.print_compression(result)
         results["p1db"][name] = plain(result)
     windows = {}
     for window_ns in (largesignal.WINDOW_NS, 1000.0):
         result = largesignal.p1db(values, corners["ff_hot"], os.path.join(folder, f"window_{window_ns:g}"),
                                   window_ns=window_ns, wells=wells, powers_dbm=WINDOW_POWERS_DBM,
-                                  max_windows=WINDOW_COUNTS[window_ns])
+                                  max_windows=WINDOW_COUNTS[window_ns], workers=WORKERS)
         largesignal.print_compression(result)
         windows[f"{window_ns:g}"] = plain(result)
     results["p1db_windows"] = windows
 
-    stresses = {}
-    for name, corner in corners.items():
-        for state in ("pass", "block"):
-            result = largesignal.stress(values, corner, state, os.path.join(folder, "stress"), wells=wells)
-            stresses[f"{name} {state}"] = plain(result)
-    results["stress"] = stresses
+    jobs = [(values, corner, state, os.path.join(folder, "stress")) for corner in corners.values()
+            for state in ("pass", "block")]
+    found = largesignal.in_parallel(lambda *job: largesignal.stress(*job, wells=wells), jobs, WORKERS)
+    print(largesignal.STRESS_HEADING)
+    for result in found:
+        print(largesignal.stress_row(result))
+    results["stress"] = {f"{result.corner} {result.state}": plain(result) for result in found}
 
-    edges = largesignal.switching(values, corners["ss_cold"], os.path.join(folder, "switching"), wells=wells)
+    edges = largesignal.switching(values, corners["ss_cold"], os.path.join(folder, "switching"), wells=wells,
+                                  workers=WORKERS)
     largesignal.print_edges("ss_cold", edges)
     results["switching"] = plain(edges)
 
@@ -264,7 +277,10 @@ def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "results.json"), "w", encoding="utf-8") as handle:
         json.dump(results, handle, indent=1)
-    log(f"study done in {results['seconds']:.0f} s, results in {os.path.join(folder, 'results.json')}")
+    with open(os.path.join(folder, "report.md"), "w", encoding="utf-8") as handle:
+        handle.write(report.render(results))
+    log(f"study done in {results['seconds']:.0f} s, results in {os.path.join(folder, 'results.json')} "
+        f"and report.md")
     return results
 
 

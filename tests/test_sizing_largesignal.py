@@ -331,30 +331,34 @@ def test_cubic_compression_point(work):
     assert low.points[-1].compression_db > low.points[-2].compression_db > 0
 
 
-# Mean of v(c) with tau = 20 ns and windows of W = 5 ns: consecutive window
-# means differ by Vf (tau/W) (1 - exp(-W/tau))^2 exp(-(k - 1) W/tau) between
-# windows k - 1 and k, with Vf = 10 kohm 1 mS 1 V / pi = 3.183 V at 10 dBm.
-# That is 11.4 mV at k = 17 and 8.9 mV at k = 18, so window 18 is taken and
-# its mean is Vf (1 - (tau/W) exp(-18 W/tau) (1 - exp(-W/tau))) = 3.152 V.
-# At 80 steps a period ngspice reads the mean 0.16 % low (3.147 V), at 320
-# steps 3.1516 V.
-def rectifier_expectation():
+# Mean of v(c) with tau = 20 ns and windows of W = 5 ns: window k of the run
+# has the mean Vf (1 - (tau/W) exp(-k W/tau) (1 - exp(-W/tau))), with Vf =
+# 10 kohm 1 mS 1 V / pi = 3.183 V at 10 dBm. Consecutive windows agree within
+# 10 mV from k = 18 on, but a window is taken only once every later window of
+# the run agrees with it too, which with 24 windows is near k = 20.
+def rectifier_mean(index):
     final, tau, window = 10e3 * 1e-3 * 1.0 / math.pi, 20.0, 5.0
-    decay = math.exp(-window / tau)
-    steps = [final * (tau / window) * (1 - decay) ** 2 * decay ** (k - 1) for k in (17, 18)]
-    taken = final * (1 - (tau / window) * math.exp(-18 * window / tau) * (1 - decay))
-    return steps, taken
+    return final * (1 - (tau / window) * math.exp(-index * window / tau) * (1 - math.exp(-window / tau)))
 
 
 def test_rectified_line_is_waited_for(work):
-    steps, taken = rectifier_expectation()
-    assert steps[0] > ls.SETTLE_V > steps[1]
+    assert rectifier_mean(17) - rectifier_mean(16) > ls.SETTLE_V > rectifier_mean(18) - rectifier_mean(17)
     bench = case_bench("sizing_rectifier.sp", ("v(p2)", "v(c)"))
     run = ls.settled_run(bench, work, "rectifier", 5.8e9, 10.0, window_ns=5, max_windows=24)
-    assert run.windows == 19, run.means
-    assert close(run.means[-1], taken, 0.006), run.means[-1]
-    assert abs(run.means[-2] - run.means[-3]) > ls.SETTLE_V
-    assert close(run.start, 18 * 29 / 5.8e9, 1e-15)
+    taken = run.windows - 1
+    assert taken in (20, 21), run.means
+    assert close(run.means[-1], rectifier_mean(taken), 0.006), run.means[-1]
+    assert abs(run.means[-2] - run.means[-3]) <= ls.SETTLE_V
+    assert close(run.start, taken * 29 / 5.8e9, 1e-15)
+
+
+def test_line_that_turns_back_is_not_taken(work):
+    means = [1.0, 0.8, 0.7, 0.65, 0.655, 0.7, 0.72]
+    assert ls.settled_window(means) is None
+    assert ls.settled_window(means[:5]) == 4
+    for order in (means, means[::-1]):
+        taken = ls.settled_window(order + [order[-1]] * 2)
+        assert taken is not None and all(abs(value - order[-1]) <= ls.SETTLE_V for value in order[taken:])
 
 
 # A power point restarts from the line's extrapolated final value, 10 kohm

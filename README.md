@@ -72,16 +72,21 @@ Drain fingers are strapped on Metal1 and Metal2 to the upper bus. Source fingers
 
 | path | holds |
 |---|---|
-| gintar/ | the package: pkgIndex.tcl, option parsing, geometry, schematic writer, one file per primitive |
-| designs/ | design scripts (primitives.tcl draws the shunt variants) |
+| gintar/ | the package: pkgIndex.tcl, option parsing, geometry, schematic writer, size file reader, one file per primitive |
+| designs/ | design scripts (primitives.tcl draws the shunt variants) and spst.sizes, the switch sizes that make sizing writes |
+| sizing/ | the sizing study in Python (`make sizing`), and devices.csv, the device table it generates |
 | flow/ | Magic batch runner, the KLayout layer step, set-up and stage timing |
 | benches/ | ngspice decks and their post-processing |
 | signoff/ | configurations, the locked limits copied unchanged, pending |
 | checks/ | the project's own layout checks (guard_ring.py) |
-| doc/ | design_review.rst |
-| tests/ | own tests (`tests/run.py`), inputs in tests/cases, planted faults in tests/faults |
+| doc/ | design_review.rst, sizing.md and the study's plots |
+| tests/ | own tests (`tests/run.py`), inputs in tests/cases, planted faults in tests/faults, listed misses in tests/misses |
 
 Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um.
+
+## Sizing study
+
+`make sizing` runs the sizing study of the switch (`build/venv/bin/python -m sizing`), which doc/sizing.md describes with its figures. It characterises sg13_hv_nmos at three corners into sizing/devices.csv, redoes the stage-count and coupling sweeps of the E-band switch paper on ideal networks and compares each with an ngspice run of the same network, then chooses the device width, the spiral, the DC blocks, the gate bypass and the line bias divider on a schematic with kit devices. It writes designs/spst.sizes, which `gintar::read_sizes` and `sizing.sizes.read` read alike: one `name value` pair a line, where a value is a decimal number or a word that starts with a letter, and `#` starts a comment line. The study took about 12 minutes on 8 cores and is not part of `make test`. The own tests hold its measurement code, the ideal-network agreement within 0.1 dB and the size file readers. tests/slow_sizing_p1db.py compares P1dB at ff_hot from 25 ns and 1 us windows and takes about 10 minutes, so it runs by hand.
 
 ## Guard ring check
 
