@@ -208,11 +208,11 @@ def read_devices(path):
         if fingers != round(fingers):
             raise DevicesError(f"{path}:{line}: fingers '{fingers:g}' is not a whole number")
         drawn = values["finger_um"] * fingers
-        if abs(drawn - values["width_um"]) > 1e-3 * drawn:
+        if abs(drawn - values["width_um"]) > 1e-6 * drawn:
             raise DevicesError(f"{path}:{line}: width_um {values['width_um']:g} is not "
                                f"finger_um x fingers = {drawn:g}")
         key = (corner, values["width_um"])
-        if key in devices:
+        if (corner, round(values["width_um"], 6)) in {(name, round(width, 6)) for name, width in devices}:
             raise DevicesError(f"{path}:{line}: {corner} at {values['width_um']:g} um given twice")
         devices[key] = Device(corner, values["width_um"], values["ron_ohm"], values["roff_ohm"],
                               values["coff_ff"] * 1e-15, values["finger_um"], int(round(fingers)),

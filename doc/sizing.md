@@ -32,7 +32,7 @@ The device is 440 um in 44 fingers of 10 um at l = 0.45 um. Each spiral half is 
 
 ## Devices
 
-sizing/device.py runs the kit model of sg13_hv_nmos (l = 0.45 um, 10 um fingers, 50 to 600 um) at tt, ss_hot and ff_cold and writes sizing/devices.csv, which is committed with its generator. Ron is taken at Vgs = vdd with 10 mV on the drain. Roff and Coff are the real and imaginary parts of the drain admittance at 5.5 GHz with the gate at 0 V, the p-well floated through 10 kohm and the drain at half of vdd, the line's pass-state bias.
+sizing/device.py runs the kit model of sg13_hv_nmos (l = 0.45 um, 10 um fingers, 50 to 600 um) at tt, ss_hot and ff_cold and writes sizing/devices.csv, which is committed with its generator. Ron is taken at Vgs = vdd with 10 mV on the drain. Roff and Coff are the real and imaginary parts of the drain admittance at 5.5 GHz with the gate at 0 V, the p-well floated through 10 kohm and the drain at half of vdd, near the line's pass-state bias (the divider below settles at 0.45 of vdd, and the schematic runs use the real bias).
 
 | corner | Ron at 300 um (ohm) | Roff at 300 um (ohm) | Coff at 300 um (fF) |
 |---|---|---|---|
