@@ -340,6 +340,17 @@ def well_geometry(finger_um, fingers, length_um, folder=RUNS):
     return measure_wells(gds, name)
 
 
+def switch_wells(sizes, bias_v, folder=RUNS):
+    """Junctions and substrate of one device of a size table, as the switch
+    schematic takes them, at one reverse bias."""
+    from sizing import switch
+
+    geometry = well_geometry(sizes["device_finger_um"], int(sizes["device_fingers"]), sizes["device_length_um"],
+                             folder)
+    caps = junction_caps(geometry, bias_v, "tt")
+    return geometry, switch.Wells(caps["dpwdnw"], caps["ddnwpsub"], substrate_ohm(geometry))
+
+
 # SUBSTRATE
 
 def substrate_ohm(geometry, resistivity_ohm_cm=SUBSTRATE_OHM_CM):

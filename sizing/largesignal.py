@@ -10,12 +10,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sizing import kit, switch
+from sizing import junctions, kit, switch
 from sizing import sizes as size_file
 
 SIZES = os.path.join(kit.ROOT, "designs", "spst.sizes")
 RUNS = os.path.join(kit.ROOT, "build", "sizing", "largesignal")
-WELLS = switch.Wells(0.35e-12, 0.1e-12, 200)
 PORT_OHM = 50.0
 POINTS_PER_PERIOD = 40
 TREND_DEGREE = 2
@@ -513,7 +512,7 @@ def controls(ctl, ctlb):
     return f"Vctl ctl 0 {ctl}\nVctlb ctlb 0 {ctlb}\nVvdd vdd 0 {{vdd}}\n"
 
 
-def switch_bench(sizes, corner, state, wells=WELLS, ctl=None, ctlb=None):
+def switch_bench(sizes, corner, state, wells=None, ctl=None, ctlb=None):
     if state not in STATES:
         raise LargeSignalError(f"unknown state '{state}'")
     steady_ctl, steady_ctlb = STATES[state]
@@ -581,7 +580,7 @@ def compression(bench, folder, frequency, powers_dbm, window_ns=WINDOW_NS, max_w
 
 
 def p1db(sizes, corner, folder, f0=5.8e9, powers_dbm=POWERS_DBM, window_ns=WINDOW_NS,
-         max_windows=MAX_WINDOWS, wells=WELLS, workers=WORKERS):
+         max_windows=MAX_WINDOWS, wells=None, workers=WORKERS):
     """Input P1dB of the switch in the pass state at one corner."""
     corner = corner_of(corner)
     bench = switch_bench(sizes, corner, "pass", wells)
@@ -611,7 +610,7 @@ def threshold(sizes, corner, folder):
 
 
 def stress(sizes, corner, state, folder, power_dbm=12.0, f0=5.8e9, window_ns=STRESS_WINDOW_NS,
-           max_windows=MAX_WINDOWS, wells=WELLS):
+           max_windows=MAX_WINDOWS, wells=None):
     """Peak device voltages at one power once the line has settled.
 
     At ff_hot and 12 dBm the line sinks by 0.17 V with a time constant near
@@ -674,7 +673,7 @@ def divider_range(rows, lower_corners=LOWER_CORNERS, rating_v=RATING_V, forward_
 
 
 def divider_scan(sizes, corners, ratios, folder, total_kohm=DIVIDER_KOHM, power_dbm=12.0, f0=5.8e9,
-                 lower_corners=LOWER_CORNERS, window_ns=STRESS_WINDOW_NS, wells=WELLS, workers=WORKERS):
+                 lower_corners=LOWER_CORNERS, window_ns=STRESS_WINDOW_NS, wells=None, workers=WORKERS):
     """Pass-state stress at every corner for each divider ratio, and the ratios that meet every limit."""
     begun = time.monotonic()
     chosen = [corner_of(corner) for corner in corners]
@@ -773,7 +772,7 @@ def edge_figures(waves, direction, frequency, edge, final_v, line_final_v, secon
 
 
 def switching(sizes, corner, folder, f0=5.5e9, power_dbm=-10.0, edge_ns=5.0, run_ns=150.0,
-              steady_ns=20.0, wells=WELLS, workers=WORKERS):
+              steady_ns=20.0, wells=None, workers=WORKERS):
     """Both switching edges with ideal controls, and the final envelopes from steady runs."""
     corner = corner_of(corner)
     run_folder = os.path.join(folder, f"switching_{corner.name}")
@@ -866,13 +865,15 @@ def main(argv=None):
     sizes = size_file.read(options.sizes)
     corners = kit.load_corners()
     wanted = options.corners
+    lowest_vdd = min(corner.vdd for corner in corners.values())
+    _, wells = junctions.switch_wells(sizes, lowest_vdd, os.path.join(options.folder, "wells"))
     if "p1db" in options.figures:
         for name in wanted or ("tt", "ff_hot"):
-            print_compression(p1db(sizes, corners[name], options.folder, window_ns=options.window_ns))
+            print_compression(p1db(sizes, corners[name], options.folder, window_ns=options.window_ns, wells=wells))
     if "stress" in options.figures:
         begun = time.monotonic()
-        jobs = [(sizes, corners[name], state, options.folder, 12.0, 5.8e9, options.stress_window_ns)
-                for name in wanted or corners for state in STATES]
+        jobs = [(sizes, corners[name], state, options.folder, 12.0, 5.8e9, options.stress_window_ns,
+                 MAX_WINDOWS, wells) for name in wanted or corners for state in STATES]
         print(f"Device stress at 12 dBm, 5.8 GHz, windows of {options.stress_window_ns:g} ns")
         print(STRESS_HEADING)
         for result in in_parallel(stress, jobs):
@@ -881,11 +882,11 @@ def main(argv=None):
         print()
     if "scan" in options.figures:
         print_scan(divider_scan(sizes, [corners[name] for name in wanted or corners], options.ratios,
-                                options.folder, window_ns=options.stress_window_ns))
+                                options.folder, window_ns=options.stress_window_ns, wells=wells))
     if "switching" in options.figures:
         for name in wanted or ("ss_cold",):
             begun = time.monotonic()
-            edges = switching(sizes, corners[name], options.folder, run_ns=options.run_ns)
+            edges = switching(sizes, corners[name], options.folder, run_ns=options.run_ns, wells=wells)
             print(f"Switching at {name}, 5.5 GHz carrier at -10 dBm ({time.monotonic() - begun:.0f} s)")
             print_edges(name, edges)
     return 0

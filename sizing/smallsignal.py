@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sizing import kit, sizes as size_file, switch
+from sizing import junctions, kit, sizes as size_file, switch
 
 START_HZ = 4e9
 STOP_HZ = 7e9
@@ -25,7 +25,6 @@ PARALLEL = 2                  # ngspice processes at once; the study sets its ow
 SLACK = 1e-6                  # relative, for matching a frequency to the grid or a band edge
 SIZES = os.path.join(kit.ROOT, "designs", "spst.sizes")
 RUNS = os.path.join(kit.ROOT, "build", "sizing", "smallsignal")
-WELLS = switch.Wells(0.35e-12, 0.1e-12, 200)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?\Z")
 PORT_COLUMNS = {
     1: ("frequency", "s11_re", "s11_im", "s21_re", "s21_im"),
@@ -456,7 +455,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
     sizes = size_file.read(options.sizes)
     corners = kit.load_corners()
-    wells = None if options.no_wells else WELLS
+    wells = None
+    if not options.no_wells:
+        lowest_vdd = min(corner.vdd for corner in corners.values())
+        _, wells = junctions.switch_wells(sizes, lowest_vdd, os.path.join(options.folder, "wells"))
 
     if "table" in options.parts:
         print_corner_table(corner_table(sizes, corners, os.path.join(options.folder, "table"), wells))

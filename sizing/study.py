@@ -59,10 +59,9 @@ def strap_estimates(fingers):
 
 def wells_for(fingers, vdd, folder):
     """Junctions at the lowest reverse bias of the corners, where they are largest."""
-    geometry = junctions.well_geometry(FIXED["device_finger_um"], fingers, FIXED["device_length_um"],
-                                       os.path.join(folder, "wells"))
-    caps = junctions.junction_caps(geometry, vdd, "tt")
-    return geometry, switch.Wells(caps["dpwdnw"], caps["ddnwpsub"], junctions.substrate_ohm(geometry))
+    device = {"device_finger_um": FIXED["device_finger_um"], "device_fingers": fingers,
+              "device_length_um": FIXED["device_length_um"]}
+    return junctions.switch_wells(device, vdd, os.path.join(folder, "wells"))
 
 
 def base_sizes(fingers):

@@ -8,20 +8,23 @@ if ROOT not in sys.path:
 
 from sizing import kit  # noqa: E402
 from sizing import largesignal as ls  # noqa: E402
-from sizing import sizes  # noqa: E402
+from sizing import sizes, study  # noqa: E402
 
 WINDOWS_NS = (ls.WINDOW_NS, 1000.0)
 
 
-# A short window can hide a line bias that drifts with the divider (about
-# 1.6 us), so the default window is held to a 1 us one at ff_hot.
+# A short window can hide a line bias that drifts with the divider (about a
+# microsecond at ff_hot), so the default window is held to a 1 us one there.
 def test_slow_p1db_windows(work):
     design = sizes.read(os.path.join(ROOT, "designs", "spst.sizes"))
-    corner = kit.load_corners()["ff_hot"]
+    corners = kit.load_corners()
+    corner = corners["ff_hot"]
+    lowest_vdd = min(each.vdd for each in corners.values())
+    _, wells = study.wells_for(int(design["device_fingers"]), lowest_vdd, work)
     results = []
     for window in WINDOWS_NS:
         begun = time.monotonic()
-        result = ls.p1db(design, corner, os.path.join(work, f"window_{window:g}"), window_ns=window)
+        result = ls.p1db(design, corner, os.path.join(work, f"window_{window:g}"), window_ns=window, wells=wells)
         print(f"window {window:g} ns: P1dB {result.p1db_dbm} dBm, {result.largest_compression_db:.3f} dB at "
               f"{result.largest_dbm:g} dBm, {time.monotonic() - begun:.0f} s")
         for point in result.points:
