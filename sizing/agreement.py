@@ -47,6 +47,22 @@ class Agreement:
                          f"{point.difference:.2e} |")
         return "\n".join(lines) + "\n"
 
+    def grouped_table(self):
+        """The worst point of each sweep, state and quantity."""
+        groups = {}
+        for point in self.rows:
+            key = (point.sweep, point.state, point.quantity)
+            if key not in groups or point.difference > groups[key].difference:
+                groups[key] = point
+        lines = ["| sweep | state | quantity | worst network | at (GHz) | Python (dB) | ngspice (dB) | difference (dB) |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for key in sorted(groups):
+            point = groups[key]
+            lines.append(f"| {point.sweep} | {point.state} | {point.quantity} | {point.network} | "
+                         f"{point.frequency / 1e9:.3f} | {point.python_db:.4f} | {point.spice_db:.4f} | "
+                         f"{point.difference:.2e} |")
+        return "\n".join(lines) + "\n"
+
     def summary(self):
         point = self.worst
         verdict = "within" if self.passed else "beyond"

@@ -81,9 +81,9 @@ def run(devices_csv, folder):
 
 
 def report(study):
-    lines = ["stage sweep (devices at tt, width and line chosen for return loss):", study.stage_table(),
+    lines = ["stage sweep (curves at tt, width for 35 dB at ss_hot, line for return loss):", study.stage_table(),
              f"coupling sweep ({study.coupling.width_um:g} um devices):", study.coupling_table(),
-             study.agreement.summary()]
+             study.agreement.grouped_table(), study.agreement.summary()]
     return "\n".join(lines)
 
 

@@ -229,3 +229,13 @@ def test_stage_width_is_least_that_isolates(work):
     match = sweeps.match_section(typical[narrower], 3)
     isolation = sweeps.isolation_db(network.Ladder(slow[narrower], 3, match.inductance), [sweeps.CENTRE])[0]
     assert isolation < sweeps.ISOLATION_TARGET_DB, (narrower, isolation)
+
+
+def test_grouped_table_keeps_the_worst_network_in_either_order(work):
+    small = agreement.Point("stage", "n2", "pass", "s21_db", 5.5e9, -0.40, -0.41)
+    large = agreement.Point("stage", "n3", "pass", "s21_db", 5.6e9, -0.40, -0.45)
+    other = agreement.Point("stage", "n3", "block", "s21_db", 5.6e9, -40.0, -40.0)
+    for rows in ([small, large, other], [other, large, small]):
+        table = agreement.Agreement(0.1, large, rows, 3).grouped_table()
+        lines = [line for line in table.splitlines() if line.startswith("| stage | pass")]
+        assert len(lines) == 1 and "| n3 |" in lines[0] and "5.600" in lines[0], table

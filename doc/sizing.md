@@ -79,7 +79,19 @@ With lossless inductors, coupling lowers the insertion loss by only 0.005 dB and
 
 sizing/ideal_spice.py writes every network of both sweeps as an ngspice deck of ideal R, L, K and C with 50 ohm ports, in both states, and sizing/agreement.py compares |S21| and |S11| at every frequency point with the Python figures. The coupled halves are a T network in Python (arms L + M, centre branch -M in series with M2) and two inductors with a K element in ngspice, so the comparison also checks that the T is exact.
 
-Over 2,684 points (11 networks, two states, |S21| and |S11|, 61 frequencies from 4 to 7 GHz) the largest difference is 5e-8 dB, in the stage sweep at n = 4, pass state, |S11| at 6.65 GHz (-29.4066 dB on both sides). The limit is 0.1 dB.
+Over 2,684 points (11 networks, two states, |S21| and |S11|, 61 frequencies from 4 to 7 GHz) the largest difference is 5e-8 dB, in the stage sweep at n = 4, pass state, |S11| at 6.65 GHz (-29.4066 dB on both sides). The limit is 0.1 dB. The worst point of each sweep, state and quantity is below (`build/venv/bin/python -m sizing.ideal sizing/devices.csv OUTDIR`, which runs the same networks as the first step of make sizing). Differences of 5e-8 dB are the print resolution of the ngspice output.
+
+| sweep | state | quantity | worst network | at (GHz) | Python (dB) | ngspice (dB) | difference (dB) |
+|---|---|---|---|---|---|---|---|
+| coupling | block | s11_db | k0.1 | 6.900 | -1.1786 | -1.1786 | 4.99e-09 |
+| coupling | block | s21_db | k0.2 | 5.300 | -40.0599 | -40.0599 | 4.99e-08 |
+| coupling | pass | s11_db | k0.5 | 6.900 | -28.9856 | -28.9856 | 4.99e-08 |
+| coupling | pass | s21_db | k0.5 | 5.050 | -0.3758 | -0.3758 | 5.00e-10 |
+| stage | block | s11_db | n4 | 6.400 | -1.3688 | -1.3688 | 4.93e-09 |
+| stage | block | s21_db | n2 | 4.200 | -40.1773 | -40.1773 | 4.93e-08 |
+| stage | pass | s11_db | n4 | 6.650 | -29.4066 | -29.4066 | 5.00e-08 |
+| stage | pass | s21_db | n3 | 6.300 | -0.3812 | -0.3812 | 4.98e-10 |
+
 
 The test test_ideal_sweeps_agree (tests/test_sizing_agreement.py) repeats this comparison in CI. One point is held to a hand calculation of equation (2): two devices of 10 ohm side by side give |S21| = 2 / (2 + 50 x 2 / 10) = 1/6, or -15.563 dB, and both the closed form and the network code give that within 0.001 dB.
 
