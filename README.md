@@ -86,7 +86,7 @@ Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_la
 
 ## Sizing study
 
-`make sizing` runs the sizing study of the switch (`build/venv/bin/python -m sizing`), which doc/sizing.md describes with its figures. It characterises sg13_hv_nmos at three corners into sizing/devices.csv, redoes the stage-count and coupling sweeps of the E-band switch paper on ideal networks and compares each with an ngspice run of the same network, then chooses the device width, the spiral, the DC blocks, the gate bypass and the line bias divider on a schematic with kit devices. It writes designs/spst.sizes, which `gintar::read_sizes` and `sizing.sizes.read` read alike: one `name value` pair a line, where a value is a decimal number or a word that starts with a letter, and `#` starts a comment line. The study took about 12 minutes on 8 cores and is not part of `make test`. The own tests hold its measurement code, the ideal-network agreement within 0.1 dB and the size file readers. tests/slow_sizing_p1db.py compares P1dB at ff_hot from 25 ns and 1 us windows and takes about 10 minutes, so it runs by hand.
+`make sizing` runs the sizing study of the switch (`build/venv/bin/python -m sizing`), which doc/sizing.md describes with its figures. It characterises sg13_hv_nmos at three corners into sizing/devices.csv, redoes the stage-count and coupling sweeps of the E-band switch paper on ideal networks and compares each with an ngspice run of the same network, then chooses the device width, the spiral, the DC blocks, the gate bypass and the line bias divider on a schematic with kit devices. It writes designs/spst.sizes, which `gintar::read_sizes` and `sizing.sizes.read` read alike: one `name value` pair a line, where a value is a decimal number or a word that starts with a letter, and `#` starts a comment line. The study took about 12 minutes on 8 cores and is not part of `make test`. The own tests hold its measurement code, the ideal-network agreement within 0.1 dB and the size file readers. tests/slow_sizing_p1db.py compares P1dB at ff_hot from 25 ns and 1 us windows at all eight powers and takes about 15 minutes, so it runs by hand (on 2026-12-23 it gave 23.891 and 23.893 dBm).
 
 ## Guard ring check
 
