@@ -1,14 +1,13 @@
-import csv
-import math
 from dataclasses import dataclass
 
 import numpy as np
 import skrf
 from skrf.network import a2s
 
+from sizing import device as device_table
+
 Z0 = 50.0
 STATES = ("pass", "block")      # devices off, devices on
-CSV_COLUMNS = ("corner", "finger_um", "fingers", "length_um", "width_um", "ron_ohm", "roff_ohm", "coff_ff")
 
 
 class DevicesError(Exception):
@@ -173,53 +172,14 @@ def db(value):
 
 # DEVICE TABLE
 def read_devices(path):
-    """Rows of the device table keyed by (corner, width_um)."""
+    """Rows of the device table keyed by (corner, width_um), read by sizing/device.py."""
     try:
-        with open(path, newline="", encoding="utf-8") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as problem:
-        raise DevicesError(f"{path}: {problem.strerror}") from problem
-    rows = [row for row in rows if any(cell.strip() for cell in row) and not row[0].lstrip().startswith("#")]
-    if not rows:
-        raise DevicesError(f"{path}: empty table")
-    heading = [cell.strip() for cell in rows[0]]
-    missing = [name for name in CSV_COLUMNS if name not in heading]
-    if missing:
-        raise DevicesError(f"{path}: missing column(s) {', '.join(missing)}")
-    index = {name: heading.index(name) for name in CSV_COLUMNS}
-
-    devices = {}
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(heading):
-            raise DevicesError(f"{path}:{line}: {len(row)} fields, heading has {len(heading)}")
-        values = {}
-        for name in CSV_COLUMNS[1:]:
-            text = row[index[name]].strip()
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise DevicesError(f"{path}:{line}: {name} '{text}' is not a number") from None
-            if not math.isfinite(values[name]) or values[name] <= 0.0:
-                raise DevicesError(f"{path}:{line}: {name} must be positive, got '{text}'")
-        corner = row[index["corner"]].strip()
-        if not corner:
-            raise DevicesError(f"{path}:{line}: no corner")
-        fingers = values["fingers"]
-        if fingers != round(fingers):
-            raise DevicesError(f"{path}:{line}: fingers '{fingers:g}' is not a whole number")
-        drawn = values["finger_um"] * fingers
-        if abs(drawn - values["width_um"]) > 1e-6 * drawn:
-            raise DevicesError(f"{path}:{line}: width_um {values['width_um']:g} is not "
-                               f"finger_um x fingers = {drawn:g}")
-        key = (corner, values["width_um"])
-        if (corner, round(values["width_um"], 6)) in {(name, round(width, 6)) for name, width in devices}:
-            raise DevicesError(f"{path}:{line}: {corner} at {values['width_um']:g} um given twice")
-        devices[key] = Device(corner, values["width_um"], values["ron_ohm"], values["roff_ohm"],
-                              values["coff_ff"] * 1e-15, values["finger_um"], int(round(fingers)),
-                              values["length_um"])
-    if not devices:
-        raise DevicesError(f"{path}: no device rows")
-    return devices
+        rows = device_table.read_devices(path)
+    except device_table.DeviceError as problem:
+        raise DevicesError(str(problem)) from problem
+    return {(row.corner, row.width_um): Device(row.corner, row.width_um, row.ron_ohm, row.roff_ohm,
+                                              row.coff_ff * 1e-15, row.finger_um, row.fingers, row.length_um)
+            for row in rows.values()}
 
 
 def corner_devices(devices, corner, source="device table"):
