@@ -327,7 +327,7 @@ The measurement and comparison code of the sizing study (sizing/) was probed wit
    * - 14
      - The ideal-network table reader accepts a width 1e-3 off its finger count and two rows 1e-7 um apart, where the device reader refuses both.
      - minor
-     - The ideal-network reader holds the width to the fingers within 1e-6 and takes widths within 1e-6 um as the same row, as the device reader does.
+     - The ideal-network study reads the table through the device reader, so there is one reader.
      - test_device_readers_agree_on_width
 
 Corners at which faults are caught
