@@ -28,9 +28,21 @@ views:
 	done
 	$(PYTHON_EXE) flow/gds_layers.py --mag-dir build/mag build/gds/*.gds
 
-# No block holds the spiral yet, so no block needs the project's own extraction
+# Magic's extraction of every cell signed off on the project's own netlist, with
+# the isolation-well junctions added; runs on build/gds as it stands
+PEX_CELLS := $(SHUNT_CELLS)
+
 pex:
-	@echo "pex: no block needs the project's own extracted netlist yet"
+	$(STAGE) pex $(MAKE) --no-print-directory pex-cells
+
+.PHONY: pex-cells
+pex-cells:
+	rm -rf build/pex
+	signoff extract -D extracted= signoff/primitives.toml $(PEX_CELLS)
+	for cell in $(PEX_CELLS); do \
+		$(PYTHON_EXE) flow/pex.py $$cell --gds build/gds/$$cell.gds --extracted build/extracted/$$cell.spice \
+			--limits signoff/primitives.limits.toml --ground gnd --out build/pex/$$cell.spice || exit 1; \
+	done
 
 checks: gds pex
 	$(STAGE) guard_ring $(MAKE) --no-print-directory guard-ring
@@ -60,7 +72,7 @@ sizing:
 	$(STAGE) sizing $(VENV_PY) -m sizing
 
 own-tests:
-	$(STAGE) own_tests $(VENV_PY) tests/run.py
+	$(STAGE) own_tests $(VENV_PY) -m pytest -p no:cacheprovider -v -rfExX $(ARGS) $(if $(filter tests/%,$(ARGS)),,tests)
 
 test:
 	status=0; \

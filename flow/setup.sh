@@ -40,5 +40,7 @@ venv=build/venv
 if [ ! -x "$venv/bin/python" ]; then
     "${PYTHON_EXE:-python3}" -m venv --system-site-packages "$venv"
 fi
-"$venv/bin/python" -m pip install --quiet --disable-pip-version-check --no-input -r sizing/requirements.txt
+"$venv/bin/python" -m pip install --quiet --disable-pip-version-check --no-input \
+    -r sizing/requirements.txt -r tests/requirements.txt
 "$venv/bin/python" -c "import skrf, matplotlib, numpy" || { echo "setup: $venv lacks the sizing packages" >&2; exit 1; }
+"$venv/bin/python" -c "import pytest" || { echo "setup: $venv lacks pytest" >&2; exit 1; }

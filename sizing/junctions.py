@@ -291,48 +291,86 @@ def merged_layer(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def measure_wells(gds, cell_name=None):
-    """Isolated p-well and buried-layer extent of one cell, in um and um2."""
+def read_cell(gds, cell_name=None):
     if not os.path.exists(gds):
         raise JunctionError(f"{gds}: no such file")
     layout = db.Layout()
-    layout.read(gds)
+    try:
+        layout.read(gds)
+    except RuntimeError as problem:
+        raise JunctionError(f"{gds}: unreadable GDS ({problem})") from problem
     if cell_name is None:
-        cell = layout.top_cell()
+        cell = layout.top_cell() if len(layout.top_cells()) == 1 else None
     else:
         cell = layout.cell(cell_name) if layout.has_cell(cell_name) else None
     if cell is None:
-        raise JunctionError(f"{gds}: no cell {cell_name or '(top)'}")
+        raise JunctionError(f"{gds}: no cell {cell_name or '(single top cell)'}")
+    return layout, cell
+
+
+def isolation_wells(layout, cell):
+    """Every isolation well of a cell with its p-well pocket, as regions and sizes.
+
+    A well is one merged island of NWell and nBuLay. Its outer extent, whichever
+    layer reaches further, is the buried-layer junction, and the hole of its NWell
+    ring is the isolated p-well, which must lie wholly over nBuLay.
+    """
     dbu = layout.dbu
     nwell = merged_layer(layout, cell, NWELL)
     buried_layer = merged_layer(layout, cell, NBULAY)
-    if nwell.is_empty() or buried_layer.is_empty():
+    wells = []
+    for island in buried_layer.each():
+        outline = db.Region(db.Polygon(list(island.each_point_hull())))
+        extent = db.Region([db.Polygon(list(polygon.each_point_hull()))
+                            for polygon in (nwell + buried_layer).merged().each()
+                            if not (db.Region(polygon) & outline).is_empty()]).merged()
+        ring = nwell & extent
+        holes = db.Region()
+        for polygon in ring.merged().each():
+            for index in range(polygon.holes()):
+                holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+        holes.merge()
+        place = f"({island.bbox().left * dbu:g}, {island.bbox().bottom * dbu:g}) um"
+        if holes.count() != 1:
+            raise JunctionError(f"{cell.name}: the isolation well at {place} has {holes.count()} pockets "
+                                f"inside its NWell ring, expected one")
+        if not (holes - buried_layer).is_empty():
+            raise JunctionError(f"{cell.name}: the p-well at {place} is not wholly over nBuLay")
+        box = extent.bbox()
+        wells.append({
+            "pocket": holes,
+            "extent": extent,
+            "ring": ring,
+            "pwell_area_um2": holes.area() * dbu * dbu,
+            "pwell_perimeter_um": holes.perimeter() * dbu,
+            "buried_area_um2": extent.area() * dbu * dbu,
+            "buried_perimeter_um": extent.perimeter() * dbu,
+            "buried_width_um": box.width() * dbu,
+            "buried_height_um": box.height() * dbu,
+        })
+    extents = [well["extent"] for well in wells]
+    for first in range(len(extents)):
+        for second in range(first + 1, len(extents)):
+            if not (extents[first] & extents[second]).is_empty():
+                raise JunctionError(f"{cell.name}: two nBuLay islands share one isolation well")
+    return wells
+
+
+SIZES = ("pwell_area_um2", "pwell_perimeter_um", "buried_area_um2", "buried_perimeter_um",
+         "buried_width_um", "buried_height_um")
+
+
+def measure_wells(gds, cell_name=None):
+    """Isolated p-well and buried-layer extent of one cell, in um and um2."""
+    layout, cell = read_cell(gds, cell_name)
+    nwell = merged_layer(layout, cell, NWELL)
+    if nwell.is_empty() or merged_layer(layout, cell, NBULAY).is_empty():
         raise JunctionError(f"{gds}: {cell.name} has no NWell or no nBuLay")
-
-    # Outer extent of the isolation well, whichever of the two layers reaches further
-    extent = db.Region([db.Polygon(list(polygon.each_point_hull()))
-                        for polygon in (nwell + buried_layer).merged().each()]).merged()
-    if extent.count() != 1:
-        raise JunctionError(f"{gds}: {cell.name} holds {extent.count()} isolation wells, expected one")
-
-    holes = db.Region()
-    for polygon in nwell.each():
-        for index in range(polygon.holes()):
-            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
-    holes.merge()
-    if holes.count() != 1:
-        raise JunctionError(f"{gds}: {cell.name} has {holes.count()} pockets inside its NWell ring, expected one")
-    if not (holes - buried_layer).is_empty():
-        raise JunctionError(f"{gds}: the p-well of {cell.name} is not wholly over nBuLay")
-    outline = extent.bbox()
-    return {
-        "pwell_area_um2": holes.area() * dbu * dbu,
-        "pwell_perimeter_um": holes.perimeter() * dbu,
-        "buried_area_um2": extent.area() * dbu * dbu,
-        "buried_perimeter_um": extent.perimeter() * dbu,
-        "buried_width_um": outline.width() * dbu,
-        "buried_height_um": outline.height() * dbu,
-    }
+    islands = (nwell + merged_layer(layout, cell, NBULAY)).merged().count()
+    if islands != 1:
+        raise JunctionError(f"{gds}: {cell.name} holds {islands} isolation wells, expected one")
+    wells = isolation_wells(layout, cell)
+    return {key: wells[0][key] for key in SIZES}
 
 
 def well_geometry(finger_um, fingers, length_um, folder=RUNS):

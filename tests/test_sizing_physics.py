@@ -222,14 +222,14 @@ def test_junction_parts_and_corners(work):
     raises(junctions.JunctionError, junctions.junction_caps, dict(SHUNT300, pwell_area_um2=0.0), 3.3, "tt")
 
 
-# shunt300: NWell ring 32.2 x 17.22 um outside and 1.74 um wide, so the
-# pocket is 28.72 x 13.74 um
+# shunt300: NWell ring 35.72 x 17.22 um outside and 1.74 um wide, so the
+# pocket is 32.24 x 13.74 um
 def test_well_geometry_shunt300(work):
     geometry = junctions.well_geometry(10, 30, 0.45, work)
-    assert close(geometry["pwell_area_um2"], 394.6, 0.001), geometry
-    assert close(geometry["pwell_perimeter_um"], 84.92, 0.001), geometry
-    assert close(geometry["buried_area_um2"], 32.2 * 17.22, 0.001), geometry
-    assert close(geometry["buried_perimeter_um"], 2 * (32.2 + 17.22), 0.001), geometry
+    assert close(geometry["pwell_area_um2"], 32.24 * 13.74, 0.001), geometry
+    assert close(geometry["pwell_perimeter_um"], 2 * (32.24 + 13.74), 0.001), geometry
+    assert close(geometry["buried_area_um2"], 35.72 * 17.22, 0.001), geometry
+    assert close(geometry["buried_perimeter_um"], 2 * (35.72 + 17.22), 0.001), geometry
 
 
 def synthetic(work, name, nwell_outer, nwell_inner, buried, extra=()):

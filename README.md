@@ -26,8 +26,11 @@ CI runs `.ci/run`, which calls `make setup` and `make test` and then prints the 
 | signoff | the project's sign-off |
 | IHP SG13G2 in `$PDK_ROOT` | models, rules, Magic tech |
 | scikit-rf 2.3.0, matplotlib 3.11.2 (with numpy and scipy) | the sizing study |
+| pytest 9.2.0 | the own tests |
 
-`make setup` installs the Debian packages the flow uses (make, python3) and stops with a message when a tool that comes with the machine is missing. It then makes a Python venv in `build/venv` that also sees the KLayout module of `$PYTHON_EXE`, and installs the pinned packages of `sizing/requirements.txt` into it from PyPI (scikit-rf 2.3.0 and matplotlib 3.11.2, which bring numpy and scipy). The own tests and the sizing study run in that venv.
+`make setup` installs the Debian packages the flow uses (make, python3) and stops with a message when a tool that comes with the machine is missing. It then makes a Python venv in `build/venv` that also sees the KLayout module of `$PYTHON_EXE`, and installs the pinned packages of `sizing/requirements.txt` and `tests/requirements.txt` into it from PyPI (scikit-rf 2.3.0 and matplotlib 3.11.2, which bring numpy and scipy, and pytest 9.2.0). The own tests and the sizing study run in that venv.
+
+`make own-tests` runs pytest on tests/ one test at a time, and `make own-tests ARGS='-k guard_ring'` runs a subset. `tests/misses` lists the known failures, one a line as `test_file.test_function reason`, and `#` starts a comment line. A listed test still runs and is reported with its reason as xfailed, or as xpassed once it passes, and neither outcome fails the run. A run of the whole suite fails when `tests/misses` names a test that does not exist, and any run fails on a line of another shape.
 
 signoff is the sign-off of this project. A design is signed off only when the last line of `signoff run` on its configuration is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -80,7 +83,7 @@ Drain fingers are strapped on Metal1 and Metal2 to the upper bus. Source fingers
 | signoff/ | configurations, the locked limits copied unchanged, pending |
 | checks/ | the project's own layout checks (guard_ring.py) |
 | doc/ | design_review.rst, sizing.md and the study's plots |
-| tests/ | own tests (`tests/run.py`), inputs in tests/cases, planted faults in tests/faults, listed misses in tests/misses |
+| tests/ | own tests for pytest with their set-up in conftest.py, inputs in tests/cases, planted faults in tests/faults, listed misses in tests/misses |
 
 Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um.
 
