@@ -108,8 +108,8 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - The junctions of the isolation well (p-well to buried layer and buried layer to substrate) are in no simulated netlist, so the p-well floats only in simulation. A well of about 1,500 um2 at a few tenths of fF/um2 gives hundreds of fF, which is about 100 ohm at 5.5 GHz against the 10 kohm feed.
      - major
      - Add both well junctions, with drawn areas and perimeters, and a substrate resistance to the simulated netlist of the shunt.
-     - Open. The process specification gives junction capacitance only for source and drain diffusions, but the kit's diode library models both junctions (dpwdnw, ddnwpsub and their sum isolbox). With both added to the shunt bench for shunt300's drawn wells (p-well 394.6 um2 and 84.9 um, buried layer 554.5 um2 and 98.8 um) and the well held at vdd, Ron times Coff at ss_hot rose from 972.8 to 997.3 fs, against the 1000 fs row. These models need a nodeset on every well node: without one ngspice settles at a p-well near -6.2 V (tests/cases/isolbox_op.sp), and with the well fed through 10 kohm the run gave a well at 6.6 V and a useless figure. The junctions stay out of the signed-off bench until the well feed of the switch is settled.
-     - Not built, gintar:review2:3 and gintar:shunt:well_junctions.
+     - Fixed. The kit's diode library models both junctions (dpwdnw, ddnwpsub and their sum isolbox), but its diodes need a nodeset on every well node: without one ngspice settles at a p-well near -6.2 V (tests/cases/isolbox_op.sp). make pex therefore adds both junctions as capacitors at their reverse bias, from the wells measured on the GDS, and a substrate resistance, and the shunt cells are signed off on that netlist. On the issue 8 layout this moved Ron times Coff at ss_hot from 993.3 to 1027.9 fs. The shunt layout was then reworked to 894.1 fs (doc/shunt_layout.md).
+     - signoff run of signoff/primitives.toml (shunt_ron_coff on build/pex), and tests/test_pex.py, which compares the capacitors with an ngspice AC run of the kit's diodes.
    * - 4
      - LVS of the switch reads the .mag view, while a KLayout step later adds EXTBlock and nSD for rhigh to the GDS. A missed nSD in one subcell turns rhigh into rppd (about 260 instead of 1,360 ohm per square). DRC still passes, and LVS on the .mag passes too.
      - major
@@ -161,7 +161,7 @@ After the second review the plan changed: the line follows ctl_b through a divid
      - Only the spiral metal followed temperature. A 1 ohm strap from Magic is 1.38 ohm at 125 C, and isolation at ss_hot read about 0.65 dB high in an ideal network (30.8 against 30.2 dB).
      - minor
      - make pex gives every extracted metal resistor the metal's temperature coefficient.
-     - sparams at ss_hot on make pex's netlist, and one test of a strap at 125 C against a hand calculation. Not built, gintar:review:15. In the sizing study the 1 ohm strap allowance already carries the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), 1.36 ohm at 125 C.
+     - make pex gives every extracted resistor the largest coefficient of the metals in the cell (3500 ppm/K in the shunt cells). tests/test_pex.py holds a 1 ohm Metal2 strap at 1.343 ohm at 125 C in ngspice against the hand value. In the sizing study the 1 ohm strap allowance carries the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), 1.36 ohm at 125 C. sparams of the switch at ss_hot on make pex's netlist come with the switch.
 
 Guard ring check
 ----------------
@@ -329,6 +329,71 @@ The measurement and comparison code of the sizing study (sizing/) was probed wit
      - minor
      - The ideal-network study reads the table through the device reader, so there is one reader.
      - test_device_readers_agree_on_width
+
+make pex probe
+--------------
+
+flow/pex.py was probed with constructed GDS cells and netlists written to break it: wells inside and beside wells, labels on other layers and in subcells, substrate nodes of other names, odd netlist forms, odd corner values and encodings. The cases below failed it or were judged. Two pockets, touching wells, a ring partly off nBuLay, a PMOS well apart from the isolated one, labels on the tap edge, the same nets on two wells, upper-case cards, continuation lines, values such as 1.5k and 3f, two top cells, a 5 nm database unit and a 2 mm well gave the right answer. The probe also ran pex on the real shunt300 files and found the output right. Each case below is held in tests/test_pex_probe.py.
+
+.. list-table:: Probe of make pex
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An NWell island inside the isolated p-well was counted as p-well (119 instead of 95 um2), and a second ring nested in the pocket was counted as one p-well of 999 um2.
+     - major
+     - A pocket that holds NWell is refused.
+     - test_nwell_inside_pocket_refused, test_nested_well_refused
+   * - 2
+     - A Metal3 label of the line over an unlabelled p+ tap made the line the p-well net (Cpex_pwell1 line well). A note text on layer 63/63 over a labelled tap refused the cell as two nets.
+     - major
+     - Only Metal1 labels of the top cell name a tap.
+     - test_label_of_other_layer_not_taken, test_note_text_ignored
+   * - 3
+     - With the substrate named VSUBS, the junctions went to a new node while Magic's substrate kept its tie to node 0, and the file only said so in a comment.
+     - major
+     - A cell with wells and no substrate node untied_substrate is refused.
+     - test_substrate_of_other_name_refused
+   * - 4
+     - A tie of the substrate to the ground port was kept and shorted the substrate resistance.
+     - minor
+     - Ties to node 0 and to the ground port are removed. A resistor from the substrate to any other net is refused.
+     - test_tie_to_ground_port_removed, test_substrate_resistor_to_other_net_refused
+   * - 5
+     - vdd = true was read as 1 V, vdd = nan wrote a capacitor of nan, vdd = inf wrote 0 F, and corner = 5 crashed with a TypeError.
+     - minor
+     - A corner must be a table with a name and a positive finite number for vdd.
+     - test_corner_values_refused
+   * - 6
+     - A Latin-1 byte in the netlist or the limits file crashed with UnicodeDecodeError.
+     - minor
+     - Both are refused with pex's own error.
+     - test_netlist_not_utf8_refused, test_corner_values_refused
+   * - 7
+     - ``.end`` after ``.ends`` was refused.
+     - minor
+     - Accepted.
+     - test_netlist_forms
+   * - 8
+     - Labels inside a subcell are not read, so a well drawn and labelled in a subcell is refused as unlabelled.
+     - minor
+     - None in this issue. Magic names such nets by instance, and the switch will label its wells in the top cell. The message says that a Metal1 label in the top cell is missing, and the README says so.
+     - test_labels_in_subcell_refused
+   * - 9
+     - An NWell without nBuLay joined to the ring adds its area to the buried-layer junction (500 instead of 200 um2).
+     - none
+     - None. It is one n-region with the isolation well, and its junction to the substrate is of the same kind. The README says so.
+     - test_joined_nwell_counts_in_buried_junction
+   * - 10
+     - R cards with parameters and M or D cards are refused.
+     - none
+     - None. Magic writes neither for this kit, and pex would otherwise have to merge a second tc1. The README states the card forms it reads.
+     - test_netlist_forms
 
 Corners at which faults are caught
 ----------------------------------

@@ -1,5 +1,6 @@
 """The project's own extracted netlist: Magic's extraction with the isolation-well junctions added."""
 import argparse
+import math
 import os
 import re
 import sys
@@ -16,6 +17,7 @@ from sizing import junctions  # noqa: E402
 # GDS layers (SG13G2 layout rules, section 2)
 ACTIV = (1, 0)
 PSD = (14, 0)
+METAL1_TEXT = ((8, 0), (8, 2), (8, 25))
 
 # Metal sheet resistance temperature coefficients TC1RSMETx, per K, T0 = 300 K
 # (SG13G2 Process Specification Rev. 1.2, section 2.13)
@@ -46,6 +48,8 @@ def read_netlist(path, cell):
             text = handle.read()
     except OSError as problem:
         raise PexError(f"{path}: {problem.strerror}") from problem
+    except UnicodeDecodeError as problem:
+        raise PexError(f"{path}: not UTF-8 text ({problem.reason} at byte {problem.start})") from problem
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -72,6 +76,8 @@ def read_netlist(path, cell):
             if ports is None or ended:
                 raise PexError(f"{path}:{number}: .ends without its .subckt")
             ended = True
+        elif keyword == ".end" and ended:
+            continue
         elif ports is None or ended:
             raise PexError(f"{path}:{number}: card outside the subcircuit: '{line}'")
         elif keyword[0] in "rc":
@@ -105,9 +111,16 @@ def nodes_of(netlist):
 # WELLS AND THEIR NETS
 
 def labels(layout, cell):
-    """Text labels of the top cell, as (name, point) pairs."""
+    """Metal1 labels of the top cell, as (name, point) pairs.
+
+    The taps are wired on Metal1, and a label of another layer that lies over
+    a tap (a bus crossing the ring) names another net.
+    """
     found = []
-    for index in layout.layer_indexes():
+    for layer in METAL1_TEXT:
+        index = layout.find_layer(db.LayerInfo(*layer))
+        if index is None:
+            continue
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 found.append((shape.text_string, db.Point(shape.text.x, shape.text.y)))
@@ -117,7 +130,8 @@ def labels(layout, cell):
 def net_on(region, found, what, place):
     names = sorted({name for name, point in found if region.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()})
     if not names:
-        raise PexError(f"the {what} of the isolation well at {place} carries no label, so its net is unknown")
+        raise PexError(f"the {what} of the isolation well at {place} carries no Metal1 label in the top cell, "
+                       f"so its net is unknown")
     if len(names) > 1:
         raise PexError(f"the {what} of the isolation well at {place} carries labels of {len(names)} nets: "
                        f"{', '.join(names)}")
@@ -167,14 +181,18 @@ def corner_biases(limits):
             data = tomllib.load(handle)
     except OSError as problem:
         raise PexError(f"{limits}: {problem.strerror}") from problem
-    except tomllib.TOMLDecodeError as problem:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise PexError(f"{limits}: {problem}") from problem
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise PexError(f"{limits}: corner is not a list of [[corner]] tables")
     corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append((entry["name"], float(entry["vdd"]), entry.get("process", "tt")))
-        except (KeyError, TypeError, ValueError) as problem:
-            raise PexError(f"{limits}: corner {entry} has no readable name and vdd") from problem
+    for entry in entries:
+        name, vdd = entry.get("name"), entry.get("vdd")
+        if not isinstance(name, str) or isinstance(vdd, bool) or not isinstance(vdd, (int, float)) \
+                or not math.isfinite(vdd) or vdd <= 0:
+            raise PexError(f"{limits}: corner {entry} has no name and positive vdd")
+        corners.append((name, float(vdd), entry.get("process", "tt")))
     if not corners:
         raise PexError(f"{limits}: no [[corner]] entry")
     return corners
@@ -220,9 +238,9 @@ def build(cell, gds, extracted, limits, ground, substrate="untied_substrate"):
              f"({metal}), SG13G2 Process Specification Rev. 1.2 section 2.13"]
     if not wells:
         lines.append("* no isolation well in the cell, so no junction is added")
-    substrate_node = substrate if substrate in nodes else "pex_substrate"
-    if wells and substrate_node != substrate:
-        lines.append(f"* Magic's netlist has no node {substrate}, so the junctions end on {substrate_node}")
+    substrate_node = substrate
+    if wells and substrate not in nodes:
+        raise PexError(f"{extracted}: no substrate node {substrate} for the junctions to end on")
 
     added = []
     footprint = 0.0
@@ -251,8 +269,14 @@ def build(cell, gds, extracted, limits, ground, substrate="untied_substrate"):
                      f"{footprint:.4f} um2 of buried layer at {junctions.SUBSTRATE_OHM_CM:g} ohm cm (RSBLK)")
         added.append(f"Rpex_substrate {substrate_node} {ground} {substrate_ohm:.6g}")
 
-    ties = [card for card in netlist["cards"]
-            if card["kind"] == "r" and sorted(card["words"][1:3]) == sorted([substrate_node, "0"])]
+    ties = []
+    for card in netlist["cards"]:
+        ends = card["words"][1:3] if card["kind"] == "r" else []
+        if substrate_node in ends:
+            other = ends[1] if ends[0] == substrate_node else ends[0]
+            if other not in ("0", ground):
+                raise PexError(f"{extracted}: resistor {card['words'][0]} joins the substrate to {other}")
+            ties.append(card)
     if wells and ties:
         names = ", ".join(card["words"][0] for card in ties)
         lines.append(f"* the ties of {substrate_node} to node 0 in Magic's netlist ({names}) give way to the "

@@ -336,6 +336,8 @@ def isolation_wells(layout, cell):
                                 f"inside its NWell ring, expected one")
         if not (holes - buried_layer).is_empty():
             raise JunctionError(f"{cell.name}: the p-well at {place} is not wholly over nBuLay")
+        if not (holes & nwell).is_empty():
+            raise JunctionError(f"{cell.name}: NWell lies inside the isolated p-well at {place}")
         box = extent.bbox()
         wells.append({
             "pocket": holes,

@@ -148,6 +148,7 @@ def test_pwell_one_grid_step_from_buried_layer(work):
 TWO = """.subckt two line gnd pa wa pb wb
 X0 gnd line line pa sg13_hv_nmos w=10u l=0.45u
 X1 gnd line line pb sg13_hv_nmos w=10u l=0.45u
+Cw0 pa untied_substrate 1e-15
 .ends two
 """
 
@@ -198,7 +199,7 @@ def test_limits_refused(work):
 
 def test_labels_refused(work):
     unlabelled = gds(work, "one", wells=[(0, 0, 20, 10, None, "well")])
-    assert "carries no label" in raises(pex.build, "one", unlabelled, netlist(work, "one"), LIMITS, "gnd")
+    assert "carries no Metal1 label" in raises(pex.build, "one", unlabelled, netlist(work, "one"), LIMITS, "gnd")
     doubled = gds(work, "one", wells=[(0, 0, 20, 10, "bulk", "well")],
                   extra=[((8, 25), (2.25, 3.0), "other")])
     assert "2 nets" in raises(pex.build, "one", doubled, netlist(work, "one"), LIMITS, "gnd")
@@ -318,3 +319,22 @@ def test_junctions_against_kit_ac(work):
           f"ddnwpsub pex {values['Cpex_buried1'] * 1e15:.2f} fF, kit {buried_f * 1e15:.2f} fF")
     assert close(values["Cpex_pwell1"], pwell_f, 0.05), (values, pwell_f)
     assert close(values["Cpex_buried1"], buried_f, 0.05), (values, buried_f)
+
+
+# Two cells of one GDS with unequal wells, written in both orders: each cell
+# gets its own well and nothing of the other
+def test_two_cells_both_orders(work):
+    sizes = {"big": (0, 0, 30, 12), "small": (0, 0, 12, 8)}
+    for order in (("big", "small"), ("small", "big")):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        for name in order:
+            cell = layout.create_cell(name)
+            isolated_well(cell, layout, *sizes[name], "bulk", "well")
+            cell.shapes(layout.layer(10, 0)).insert(box(-20, -20, -10, -19))
+        path = os.path.join(work, "-".join(order) + ".gds")
+        layout.write(path)
+        for name, (_, _, width, height) in sizes.items():
+            text, wells = pex.build(name, path, netlist(work, name), LIMITS, "gnd")
+            assert len(wells) == 1, (order, name)
+            assert close(wells[0]["pwell_area_um2"], (width - 3) * (height - 3), 1e-9), (order, name, wells)

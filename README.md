@@ -63,13 +63,13 @@ The kit's models are characterised on fingers up to 10 um wide (process specific
 
 | port | layer | net |
 |---|---|---|
-| line | Metal2 and Metal3 bus above the device | drains |
+| line | Metal3 bus above the device | drains |
 | gate | Metal4 lead below the source bus | gates |
 | gnd | Metal2 and Metal3 bus below the device | sources |
 | bulk | Metal1 on the p+ ring | isolated p-well |
 | well | Metal1 on the n+ ring | n-well and buried layer |
 
-Drain fingers are strapped on Metal1 and Metal2 to the upper bus. Source fingers stay on Metal1 and drop to Metal2 only at their lower end, which halves the line to ground coupling between fingers. Both buses are one sixtieth of the total width wide (at least 2 um).
+Source regions are 0.60 um long and drain regions 0.38 um. Each finger runs on narrow Metal1 (0.16 um on the source, 0.20 um on the drain) and takes Via1 and Metal2 only at the end where it leaves the device: the lower 40 % of a source finger and the upper 30 % of a drain finger. The source bus is Metal2 and Metal3, one sixtieth of the total width wide. The drain bus is Metal3 alone, one hundred and fiftieth of the total width wide, over a 1 um Metal2 pad with a Via2 array at each drain finger. Both buses are at least 2 um wide. doc/shunt_layout.md gives every layout tried with its figures.
 
 ## Layout
 
@@ -78,14 +78,33 @@ Drain fingers are strapped on Metal1 and Metal2 to the upper bus. Source fingers
 | gintar/ | the package: pkgIndex.tcl, option parsing, geometry, schematic writer, size file reader, one file per primitive |
 | designs/ | design scripts (primitives.tcl draws the shunt variants) and spst.sizes, the switch sizes that make sizing writes |
 | sizing/ | the sizing study in Python (`make sizing`), and devices.csv, the device table it generates |
-| flow/ | Magic batch runner, the KLayout layer step, set-up and stage timing |
+| flow/ | Magic batch runner, the KLayout layer step, make pex (pex.py), set-up and stage timing |
 | benches/ | ngspice decks and their post-processing |
 | signoff/ | configurations, the locked limits copied unchanged, pending |
 | checks/ | the project's own layout checks (guard_ring.py) |
-| doc/ | design_review.rst, sizing.md and the study's plots |
+| build/pex/ | the project's own extracted netlists, written by make pex (not committed) |
+| doc/ | design_review.rst, sizing.md and the study's plots, shunt_layout.md |
 | tests/ | own tests for pytest with their set-up in conftest.py, inputs in tests/cases, planted faults in tests/faults, listed misses in tests/misses |
 
 Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um.
+
+## Extracted netlist
+
+Magic extracts no junction of the isolation well, so its netlist lets the p-well float at RF, while in silicon the p-well is tied through the p-well to buried-layer junction, the buried-layer to substrate junction and the substrate. The shunt cells are therefore signed off on the project's own extracted netlist (`extracted` in signoff/primitives.toml). `make pex` writes it to build/pex/CELL.spice for every shunt cell:
+
+- Magic's extraction with wire resistance comes from `signoff extract` with the `extracted` entry taken away (`-D extracted=`).
+- `flow/pex.py` finds every isolation well of the cell's GDS with klayout.db: an island of NWell and nBuLay whose NWell ring holds one pocket of p-well, wholly over nBuLay and free of NWell. It takes the net of the p-well from the Metal1 label of the top cell on its p+ tap, and the net of the isolation well from the one on its n+ tap. An NWell that joins the ring belongs to the same n-region, so its area counts in the junction to the substrate.
+- For each well it adds the kit's dpwdnw and ddnwpsub junctions as capacitors, from the measured areas and perimeters and the capacitance cards of the kit's diode library. The isolation well sits at vdd and the p-well and substrate at 0 V, so both junctions are reverse biased by vdd. The corner with the lowest vdd (ss_hot, 2.97 V) gives the largest capacitance and is used, and the file says so.
+- The substrate node of Magic's netlist (untied_substrate) returns to the ground port through the spreading resistance of the buried-layer footprint at the kit's 50 ohm cm, in place of Magic's ties of that node to node 0 or to the ground port.
+- Every extracted metal resistor gets `tc1` of the metal: 3400 ppm/K for Metal1, 3500 for Metal2 to Metal5, 3700 for TopMetal1 and 3800 for TopMetal2 (process specification, section 2.13), from 27 C. Magic's resistor network mixes layers, so every resistor of a cell takes the largest coefficient among the metals the cell draws. The process specification gives no coefficient for contacts and vias, and they take the same one.
+
+`make pex` stops with a message, and leaves no netlist for the cell, when an isolation well can't be measured (no pocket or two, a pocket not wholly over nBuLay or holding NWell, a tap without a Metal1 label in the top cell, labels of two nets on one tap), when the netlist has no substrate node or a resistor from it to another net, when a corner has no positive finite vdd, and when a GDS, netlist or limits file is missing or unreadable. The netlist may hold only X device cards and R and C cards of the form NAME A B VALUE, as Magic writes them. A cell without nBuLay gets no junction. The labels of a subcell are not read, so a block that places the shunt as a subcell must label its wells in the top cell.
+
+Limits of the netlist, each measured with the kit's models in ngspice:
+
+- The junctions are fixed capacitors at the models' 27 C. For the shunt300 well at 2.97 V, the kit's dpwdnw is 1.3 % higher at 125 C than at 27 C, and its ddnwpsub is 17 % lower.
+- Parallel fingers are not merged. With wire resistance every finger has its own nodes.
+- Metal resistance is Magic's typical value at every corner. The kit's metal sheet corners are not applied.
 
 ## Sizing study
 
