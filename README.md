@@ -100,10 +100,12 @@ Magic extracts no junction of the isolation well, so its netlist lets the p-well
 
 `make pex` stops with a message, and leaves no netlist for the cell, when an isolation well can't be measured (no pocket or two, a pocket not wholly over nBuLay or holding NWell, a tap without a Metal1 label in the top cell, labels of two nets on one tap), when the netlist has no substrate node or a resistor from it to another net, when a corner has no positive finite vdd, and when a GDS, netlist or limits file is missing or unreadable. The netlist may hold only X device cards and R and C cards of the form NAME A B VALUE, as Magic writes them. A cell without nBuLay gets no junction. The labels of a subcell are not read, so a block that places the shunt as a subcell must label its wells in the top cell.
 
-Limits of the netlist, each measured with the kit's models in ngspice:
+tests/test_pex.py compares the capacitors with an ngspice AC run of the kit's own dpwdnw and ddnwpsub at the same area, perimeter and bias (within 5 %), and holds a 1 ohm Metal2 strap at 125 C to the hand value of 1.343 ohm.
 
-- The junctions are fixed capacitors at the models' 27 C. For the shunt300 well at 2.97 V, the kit's dpwdnw is 1.3 % higher at 125 C than at 27 C, and its ddnwpsub is 17 % lower.
-- Parallel fingers are not merged. With wire resistance every finger has its own nodes.
+Limits of the netlist:
+
+- The junctions are fixed capacitors at the models' 27 C. In ngspice AC runs of the kit's diodes on the shunt300 well at 2.97 V, dpwdnw is 1.3 % higher at 125 C than at 27 C, and ddnwpsub is 17 % lower.
+- Parallel fingers are not merged. With wire resistance every finger has its own nodes, so nothing in the shunt cells is parallel.
 - Metal resistance is Magic's typical value at every corner. The kit's metal sheet corners are not applied.
 
 ## Sizing study

@@ -69,13 +69,17 @@ Each row was drawn in a scratch copy of the package, run through make gds, `sign
 | I10 | H | the same with 1.0 um pads | 567.0 | 895.8 | 710.8 |
 | I12 | H | the same with 1.2 um pads | 566.4 | 895.2 | 710.8 |
 | J | I10 | source Metal1 0.16 um, drain 0.20 um (chosen) | 566.2 | 894.5 | 710.8 |
+| P8 | J | gate bar of 0.5 um poly alone, contacted at both ends; source Metal1 of 0.20 um carried over it to a 0.8 um Metal1 strip with Via1 to the source bus | 619.2 | 970.6 | 744.6 |
+| P16 | P8 | the same with a 1.6 um strip | 573.7 | 907.4 | 744.6 |
+| P24 | P8 | the same with a 2.4 um strip | 571.4 | 904.3 | 744.6 |
 | K5 | C2 | 60 fingers of 5 um, source and drain Via1 over 1 um | 619.6 | 977.6 | 850.8 |
 | K15 | C2 | 20 fingers of 15 um, source and drain Via1 over 3 um | 573.6 | 901.6 | 595.1 |
 
 - The 48 combinations of row H were source Via1 over 2, 3 or 4 um, drain Via1 over 2 or 3 um, source regions of 0.60 or 0.80 um, finger Metal1 of 0.20 or 0.16 um and a drain bus of 2 or 3 um. All of them fell between 898.9 and 913 fs.
 - Drain Via1 placed past the end of the active area, with the drain Metal1 carried over the poly end caps, was also tried. Magic then found 15 devices for 30 gates and LVS failed, so it was not pursued.
 - Row J differs from the committed cell by 0.4 fs because the committed code rounds the via spans to the grid.
-- Every variant ends near 895 fs at ss_hot. A clear gain needs a different structure, for example a gate bar on poly alone with the sources strapped over it to a Metal1 bus, which removes the source Via1 resistance.
+- Rows P8 to P24 take the source Via1 off the device. The Via1 array under the source strip then carries the whole source current, and Ron at ss_hot rose from 8.06 to 8.76 ohm with the 0.8 um strip. A taller strip wins most of it back but enlarges the p-well, and no strip beat row J.
+- Every variant ends near 895 fs at ss_hot. The floor is set by the Metal1 of neighbouring fingers and by the poly beside the drain Metal1, which no change of strap layers removes.
 
 ## Other variants
 

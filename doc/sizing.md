@@ -104,7 +104,7 @@ sizing/switch.py writes the switch with kit devices, which every figure from her
 - a separate ground return from each source with 1 ohm at 27 C, which follows the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), in series with 49.7 pH (the Metal2 source bus of the drawn cell and 50 um of TopMetal1 at the bus width);
 - the isolation-well junctions of each device as capacitors: the p-well to buried layer junction (the kit's dpwdnw) and the buried layer to substrate junction (ddnwpsub), from the kit's diode parameters at the lowest reverse bias of the corners (2.97 V, where they are largest), on the wells of the shunt cell that gintar::shunt draws for the chosen size, measured in its GDS with klayout.db (sizing/junctions.py), and a substrate resistance R = rho / (4 a) of a disc of equal area with rho = 50 ohm cm (RSBLK, section 2.13).
 
-For 44 fingers the drawn isolated p-well is 554.3 um2 with a perimeter of 108.2 um, and the buried layer 754.6 um2 (43.8 by 17.2 um) with 122.1 um. At 2.97 V this gives 333.9 fF from p-well to buried layer and 60.1 fF from buried layer to substrate, and the substrate resistance is 8.07 kohm. The ss and ff diode corners of the kit change only its Schottky diode, so the same values hold at every corner. Junctions of ddnwpsub at 125 C are about 17 % below these 27 C values, which errs on the side of more load.
+For 44 fingers the drawn isolated p-well is 623.8 um2 with a perimeter of 118.3 um, and the buried layer 841.7 um2 (48.9 by 17.2 um) with 132.2 um. At 2.97 V this gives 375.0 fF from p-well to buried layer and 65.5 fF from buried layer to substrate, and the substrate resistance is 7.64 kohm. The ss and ff diode corners of the kit change only its Schottky diode, so the same values hold at every corner. Junctions of ddnwpsub at 125 C are about 17 % below these 27 C values, which errs on the side of more load.
 
 The device width, the half inductance and k are chosen on a grid of even finger counts from 36 to 56, half inductances from 0.25 to 0.6 nH and k from 0.2 to 0.5 (352 points, with the junctions of each finger count). The choice is the point of least insertion loss, the worse of tt and ff_cold, among those with 35.5 dB or more of isolation at ss_hot and return loss of -12 dB or better at tt and ff_cold. We keep 0.5 dB over the 35 dB target for mismatch and for the drawn layout. The DC block and the gate bypass are then chosen the same way from 3, 4 and 6 pF and 1, 2 and 4 pF.
 
@@ -115,12 +115,12 @@ The chosen point is 44 fingers with 0.45 nH halves and k = 0.3, which gave 35.57
 | 3 | 1 | 0.672 | 0.652 | -19.96 | 35.62 |
 | 3 | 2 | 0.743 | 0.725 | -19.49 | 35.66 |
 | 3 | 4 | 0.787 | 0.772 | -19.24 | 35.70 |
-| 4 | 1 | 0.663 | 0.639 | -25.38 | 35.54 |
-| 4 | 2 | 0.734 | 0.711 | -24.48 | 35.57 |
-| 4 | 4 | 0.777 | 0.758 | -24.00 | 35.62 |
-| 6 | 1 | 0.665 | 0.640 | -31.28 | 35.49 |
-| 6 | 2 | 0.735 | 0.711 | -34.13 | 35.52 |
-| 6 | 4 | 0.778 | 0.757 | -34.73 | 35.57 |
+| 4 | 1 | 0.664 | 0.639 | -25.38 | 35.54 |
+| 4 | 2 | 0.734 | 0.712 | -24.48 | 35.57 |
+| 4 | 4 | 0.778 | 0.758 | -23.99 | 35.62 |
+| 6 | 1 | 0.666 | 0.641 | -31.29 | 35.49 |
+| 6 | 2 | 0.735 | 0.712 | -34.14 | 35.52 |
+| 6 | 4 | 0.779 | 0.757 | -34.72 | 35.57 |
 
 A gate bypass of 1 pF gives the least loss. A larger bypass holds the gate closer to RF ground, so more of the off devices' gate-drain capacitance loads the line. The DC block of 4 pF gives the least loss, and 6 pF only improves a return loss that is already well inside the target. With 1 pF, compression reaches 1 dB only near 24 dBm and the off devices stay clear of conduction at 12 dBm (below), so the gate bypass that the first review asked for is met with the smallest value tried.
 
@@ -132,13 +132,13 @@ The divider scan runs every corner in the pass state at 12 dBm and 5.8 GHz, with
 
 | a | largest peak V (corner) | ss_cold lowest drain / margin / forward V | ff_hot lowest drain / margin / forward V | least margin V | result |
 |---|---|---|---|---|---|
-| 0.30 | 2.349 (sf_cold) | -0.351 / 0.484 / -0.049 | -0.496 / 0.143 / 0.124 | 0.143 | meets every limit |
-| 0.35 | 2.535 (sf_cold) | -0.207 / 0.617 / -0.189 | -0.482 / 0.156 / 0.111 | 0.156 | meets every limit |
-| 0.40 | 2.721 (sf_cold) | -0.062 / 0.618 / -0.329 | -0.468 / 0.170 / 0.098 | 0.170 | meets every limit |
-| 0.45 | 2.907 (sf_cold) | 0.082 / 0.620 / -0.470 | -0.428 / 0.209 / 0.061 | 0.209 | meets every limit |
-| 0.50 | 3.093 (sf_cold) | 0.227 / 0.621 / -0.610 | -0.336 / 0.300 / -0.027 | 0.207 | meets every limit |
-| 0.55 | 3.278 (sf_cold) | 0.372 / 0.622 / -0.751 | -0.178 / 0.379 / -0.180 | 0.022 | meets every limit |
-| 0.60 | 3.464 (sf_cold) | 0.517 / 0.623 / -0.892 | -0.008 / 0.381 / -0.343 | -0.164 | ff_cold: M1 vds 3.460 V above 3.3 V; sf_cold: M1 vds 3.464 V above 3.3 V |
+| 0.30 | 2.349 (sf_cold) | -0.351 / 0.484 / -0.048 | -0.496 / 0.143 / 0.125 | 0.143 | meets every limit |
+| 0.35 | 2.535 (sf_cold) | -0.207 / 0.617 / -0.188 | -0.482 / 0.156 / 0.112 | 0.156 | meets every limit |
+| 0.40 | 2.721 (sf_cold) | -0.062 / 0.618 / -0.329 | -0.468 / 0.170 / 0.099 | 0.170 | meets every limit |
+| 0.45 | 2.907 (sf_cold) | 0.083 / 0.620 / -0.469 | -0.429 / 0.209 / 0.062 | 0.209 | meets every limit |
+| 0.50 | 3.093 (sf_cold) | 0.227 / 0.621 / -0.609 | -0.337 / 0.300 / -0.026 | 0.207 | meets every limit |
+| 0.55 | 3.278 (sf_cold) | 0.372 / 0.622 / -0.750 | -0.178 / 0.379 / -0.179 | 0.022 | meets every limit |
+| 0.60 | 3.464 (sf_cold) | 0.517 / 0.623 / -0.891 | -0.009 / 0.381 / -0.342 | -0.164 | ff_cold: M1 vds 3.460 V above 3.3 V; sf_cold: M1 vds 3.464 V above 3.3 V |
 
 Every ratio from 0.30 to 0.55 meets both limits, and 0.60 puts 3.46 V from drain to source on M1 at ff_cold and sf_cold. The least margin, taken over the rating at every corner and over conduction and forward bias at ss_cold and ff_hot, is largest at a = 0.45 (0.209 V, set by conduction at ff_hot), so we take rbias = 440 kohm and rdown = 360 kohm. At ff_hot the off devices' leakage and the rectified carrier pull the line down to 0.80 V at 12 dBm, against 1.33 V at 0 dBm, which is why the lower bound is met only with 0.21 V to spare there.
 
@@ -150,12 +150,12 @@ Small-signal figures are worst over 5.15 to 5.85 GHz, insertion loss and return 
 
 | corner | IL dB (GHz) | isolation dB (GHz) | S11 dB (GHz) | S22 dB (GHz) |
 |---|---|---|---|---|
-| tt | 0.67 (5.85) | 42.74 (5.15) | -26.01 (5.15) | -26.01 (5.15) |
-| ss_hot | 0.70 (5.85) | 35.54 (5.15) | -26.76 (5.15) | -26.76 (5.15) |
+| tt | 0.68 (5.85) | 42.74 (5.15) | -26.01 (5.15) | -26.01 (5.15) |
+| ss_hot | 0.70 (5.85) | 35.54 (5.15) | -26.75 (5.15) | -26.75 (5.15) |
 | ss_cold | 0.69 (5.85) | 45.55 (5.15) | -27.23 (5.15) | -27.23 (5.15) |
 | ff_hot | 0.68 (5.85) | 37.42 (5.15) | -23.63 (5.15) | -23.63 (5.15) |
 | ff_cold | 0.65 (5.85) | 48.25 (5.15) | -24.82 (5.15) | -24.82 (5.15) |
-| sf_cold | 0.66 (5.85) | 46.93 (5.15) | -26.57 (5.15) | -26.57 (5.15) |
+| sf_cold | 0.66 (5.85) | 46.93 (5.15) | -26.56 (5.15) | -26.56 (5.15) |
 | fs_hot | 0.69 (5.85) | 36.91 (5.15) | -25.36 (5.15) | -25.36 (5.15) |
 
 At tt and 5.5 GHz the insertion loss is 0.643 dB with the line at its bias and 0.800 dB with ctl_b held at 0 V, so the line bias gain is +0.157 dB. The bias helps, as the paper's section II.B reports for its drain bias.
@@ -164,19 +164,19 @@ At tt and 5.5 GHz the insertion loss is 0.643 dB with the line at its bias and 0
 
 | corner | state | Vgd V | Vds V | Vgs V | largest V | line V | lowest drain V | conduction margin V | forward bias V | 3.3 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | pass | 2.644 | 2.755 | 0.123 | 2.755 (M1 vds) | 1.486 | 0.232 | 0.517 | -0.600 |  |
+| tt | pass | 2.644 | 2.755 | 0.123 | 2.755 (M1 vds) | 1.486 | 0.232 | 0.517 | -0.599 |  |
 | tt | block | 3.442 | 0.131 | 3.379 | 3.442 (M1 vgd) | 0.000 |  |  |  | over |
-| ss_hot | pass | 2.466 | 2.568 | 0.114 | 2.568 (M1 vds) | 1.301 | 0.049 | 0.538 | -0.425 |  |
+| ss_hot | pass | 2.466 | 2.568 | 0.114 | 2.568 (M1 vds) | 1.301 | 0.049 | 0.538 | -0.424 |  |
 | ss_hot | block | 3.171 | 0.192 | 3.057 | 3.171 (M1 vgd) | 0.001 |  |  |  |  |
-| ss_cold | pass | 2.505 | 2.607 | 0.114 | 2.607 (M1 vds) | 1.338 | 0.082 | 0.620 | -0.470 |  |
-| ss_cold | block | 3.101 | 0.118 | 3.049 | 3.101 (M1 vgd) | 0.000 |  |  |  |  |
-| ff_hot | pass | 1.914 | 2.041 | 0.142 | 2.041 (M1 vds) | 0.798 | -0.428 | 0.209 | 0.061 |  |
+| ss_cold | pass | 2.505 | 2.607 | 0.114 | 2.607 (M1 vds) | 1.338 | 0.083 | 0.620 | -0.469 |  |
+| ss_cold | block | 3.102 | 0.118 | 3.049 | 3.102 (M1 vgd) | 0.000 |  |  |  |  |
+| ff_hot | pass | 1.914 | 2.041 | 0.142 | 2.041 (M1 vds) | 0.798 | -0.429 | 0.209 | 0.062 |  |
 | ff_hot | block | 3.142 | 0.170 | 3.052 | 3.142 (M1 vgd) | 0.000 |  |  |  |  |
-| ff_cold | pass | 2.783 | 2.902 | 0.132 | 2.902 (M1 vds) | 1.635 | 0.381 | 0.465 | -0.738 |  |
+| ff_cold | pass | 2.783 | 2.902 | 0.132 | 2.902 (M1 vds) | 1.635 | 0.381 | 0.465 | -0.737 |  |
 | ff_cold | block | 3.736 | 0.097 | 3.702 | 3.736 (M1 vgd) | 0.000 |  |  |  | over |
-| sf_cold | pass | 2.798 | 2.907 | 0.121 | 2.907 (M1 vds) | 1.635 | 0.376 | 0.579 | -0.749 |  |
+| sf_cold | pass | 2.798 | 2.907 | 0.121 | 2.907 (M1 vds) | 1.635 | 0.377 | 0.579 | -0.748 |  |
 | sf_cold | block | 3.748 | 0.107 | 3.705 | 3.748 (M1 vgd) | 0.000 |  |  |  | over |
-| fs_hot | pass | 2.148 | 2.262 | 0.128 | 2.262 (M1 vds) | 1.007 | -0.233 | 0.423 | -0.137 |  |
+| fs_hot | pass | 2.147 | 2.262 | 0.128 | 2.262 (M1 vds) | 1.007 | -0.233 | 0.423 | -0.137 |  |
 | fs_hot | block | 3.153 | 0.175 | 3.054 | 3.153 (M1 vgd) | 0.000 |  |  |  |  |
 
 In the pass state every peak stays at or below 3.3 V at every corner, the largest being 2.91 V from drain to source on M1 at sf_cold. The off devices never reach their threshold (the least margin is 0.21 V at ff_hot), and no drain junction is forward biased by more than 0.06 V. M1 carries the largest swing, as the plan expects.
@@ -193,17 +193,17 @@ Input P1dB at 5.8 GHz is 24.65 dBm at tt and 23.89 dBm at ff_hot, with each powe
 | tt | 12 | 0.003 | 1.486 | 4.12 |
 | tt | 16 | 0.007 | 1.434 | 4.24 |
 | tt | 19 | 0.002 | 1.794 | 3.42 |
-| tt | 21 | 0.030 | 2.199 | 2.50 |
-| tt | 23 | 0.376 | 2.458 | 1.91 |
-| tt | 25 | 1.130 | 2.650 | 1.48 |
+| tt | 21 | 0.030 | 2.198 | 2.50 |
+| tt | 23 | 0.377 | 2.458 | 1.91 |
+| tt | 25 | 1.131 | 2.649 | 1.48 |
 | tt | 27 | 2.218 | 2.780 | 1.18 |
 | ff_hot | 0 | 0.000 | 1.328 | 6.26 |
 | ff_hot | 12 | 0.050 | 0.816 | 8.21 |
 | ff_hot | 16 | 0.053 | 1.153 | 6.93 |
 | ff_hot | 19 | 0.101 | 1.608 | 5.19 |
-| ff_hot | 21 | 0.265 | 1.934 | 3.95 |
+| ff_hot | 21 | 0.265 | 1.933 | 3.95 |
 | ff_hot | 23 | 0.689 | 2.221 | 2.85 |
-| ff_hot | 25 | 1.387 | 2.462 | 1.94 |
+| ff_hot | 25 | 1.387 | 2.461 | 1.94 |
 | ff_hot | 27 | 2.423 | 2.604 | 1.39 |
 
 Above about 16 dBm the carrier pumps the line up, which drives the off devices deeper into cut-off, so compression sets in only near 23 dBm. At ff_hot and 12 dBm the line first sinks to 0.82 V, as the divider scan showed.
@@ -213,9 +213,9 @@ The same corner was run with 25 ns and 1 us windows at 0, 12, 21, 25 and 27 dBm.
 | Pin dBm | compression, 25 ns dB | line, 25 ns V | compression, 1000 ns dB | line, 1000 ns V |
 |---|---|---|---|---|
 | 0 | 0.000 | 1.328 | 0.000 | 1.316 |
-| 12 | 0.050 | 0.816 | 0.051 | 0.802 |
-| 21 | 0.265 | 1.934 | 0.264 | 1.934 |
-| 25 | 1.387 | 2.462 | 1.386 | 2.462 |
+| 12 | 0.050 | 0.816 | 0.051 | 0.801 |
+| 21 | 0.265 | 1.933 | 0.264 | 1.933 |
+| 25 | 1.387 | 2.461 | 1.386 | 2.461 |
 | 27 | 2.423 | 2.604 | 2.422 | 2.604 |
 
 ### Switching time
