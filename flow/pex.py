@@ -32,7 +32,6 @@ METALS = {
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?[a-zA-Z]*"
-NODE = r"[^\s=]+"
 
 
 class PexError(Exception):
@@ -143,14 +142,12 @@ def wells_with_nets(layout, cell):
     activ = junctions.merged_layer(layout, cell, ACTIV)
     psd = junctions.merged_layer(layout, cell, PSD)
     found = labels(layout, cell)
-    dbu = layout.dbu
     try:
         wells = junctions.isolation_wells(layout, cell)
     except junctions.JunctionError as problem:
         raise PexError(str(problem)) from problem
     for well in wells:
-        box = well["extent"].bbox()
-        place = f"({box.left * dbu:g}, {box.bottom * dbu:g}) um"
+        place = well["place"]
         ptap = activ & psd & well["pocket"]
         ntap = (activ - psd) & well["ring"]
         if ptap.is_empty():
@@ -159,7 +156,6 @@ def wells_with_nets(layout, cell):
             raise PexError(f"the isolation well at {place} has no n+ tap on its NWell ring")
         well["pwell_net"] = net_on(ptap, found, "p+ tap", place)
         well["nwell_net"] = net_on(ntap, found, "n+ tap", place)
-        well["place"] = place
     return wells
 
 
@@ -219,7 +215,6 @@ def worst_junctions(well, corners):
 # OUTPUT
 
 def build(cell, gds, extracted, limits, ground, substrate="untied_substrate"):
-    layout, top = None, None
     try:
         layout, top = junctions.read_cell(gds, cell)
     except junctions.JunctionError as problem:
@@ -269,23 +264,24 @@ def build(cell, gds, extracted, limits, ground, substrate="untied_substrate"):
                      f"{footprint:.4f} um2 of buried layer at {junctions.SUBSTRATE_OHM_CM:g} ohm cm (RSBLK)")
         added.append(f"Rpex_substrate {substrate_node} {ground} {substrate_ohm:.6g}")
 
+    # Magic's ties of the substrate give way to the substrate resistance
     ties = []
-    for card in netlist["cards"]:
+    for card in netlist["cards"] if wells else []:
         ends = card["words"][1:3] if card["kind"] == "r" else []
         if substrate_node in ends:
             other = ends[1] if ends[0] == substrate_node else ends[0]
             if other not in ("0", ground):
                 raise PexError(f"{extracted}: resistor {card['words'][0]} joins the substrate to {other}")
             ties.append(card)
-    if wells and ties:
+    if ties:
         names = ", ".join(card["words"][0] for card in ties)
-        lines.append(f"* the ties of {substrate_node} to node 0 in Magic's netlist ({names}) give way to the "
-                     f"substrate resistance")
+        lines.append(f"* the ties of {substrate_node} to node 0 or {ground} in Magic's netlist ({names}) give way "
+                     f"to the substrate resistance")
 
     lines.append(f".subckt {cell} {' '.join(netlist['ports'])}")
     for card in netlist["cards"]:
         words = card["words"]
-        if wells and card in ties:
+        if any(card is tie for tie in ties):
             continue
         if card["kind"] == "r":
             lines.append(f"{' '.join(words)} tc1={coefficient:g}")

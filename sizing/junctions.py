@@ -318,11 +318,12 @@ def isolation_wells(layout, cell):
     dbu = layout.dbu
     nwell = merged_layer(layout, cell, NWELL)
     buried_layer = merged_layer(layout, cell, NBULAY)
+    islands = (nwell + buried_layer).merged()
     wells = []
     for island in buried_layer.each():
         outline = db.Region(db.Polygon(list(island.each_point_hull())))
         extent = db.Region([db.Polygon(list(polygon.each_point_hull()))
-                            for polygon in (nwell + buried_layer).merged().each()
+                            for polygon in islands.each()
                             if not (db.Region(polygon) & outline).is_empty()]).merged()
         ring = nwell & extent
         holes = db.Region()
@@ -330,7 +331,8 @@ def isolation_wells(layout, cell):
             for index in range(polygon.holes()):
                 holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
         holes.merge()
-        place = f"({island.bbox().left * dbu:g}, {island.bbox().bottom * dbu:g}) um"
+        box = extent.bbox()
+        place = f"({box.left * dbu:g}, {box.bottom * dbu:g}) um"
         if holes.count() != 1:
             raise JunctionError(f"{cell.name}: the isolation well at {place} has {holes.count()} pockets "
                                 f"inside its NWell ring, expected one")
@@ -338,8 +340,8 @@ def isolation_wells(layout, cell):
             raise JunctionError(f"{cell.name}: the p-well at {place} is not wholly over nBuLay")
         if not (holes & nwell).is_empty():
             raise JunctionError(f"{cell.name}: NWell lies inside the isolated p-well at {place}")
-        box = extent.bbox()
         wells.append({
+            "place": place,
             "pocket": holes,
             "extent": extent,
             "ring": ring,
@@ -366,9 +368,10 @@ def measure_wells(gds, cell_name=None):
     """Isolated p-well and buried-layer extent of one cell, in um and um2."""
     layout, cell = read_cell(gds, cell_name)
     nwell = merged_layer(layout, cell, NWELL)
-    if nwell.is_empty() or merged_layer(layout, cell, NBULAY).is_empty():
+    buried_layer = merged_layer(layout, cell, NBULAY)
+    if nwell.is_empty() or buried_layer.is_empty():
         raise JunctionError(f"{gds}: {cell.name} has no NWell or no nBuLay")
-    islands = (nwell + merged_layer(layout, cell, NBULAY)).merged().count()
+    islands = (nwell + buried_layer).merged().count()
     if islands != 1:
         raise JunctionError(f"{gds}: {cell.name} holds {islands} isolation wells, expected one")
     wells = isolation_wells(layout, cell)

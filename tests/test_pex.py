@@ -1,6 +1,6 @@
+import importlib.util
 import os
 import re
-import subprocess
 
 import klayout.db as db
 
@@ -11,8 +11,6 @@ from sizing import junctions, kit
 PEX = os.path.join(ROOT, "flow", "pex.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 LIMITS = os.path.join(ROOT, "signoff", "primitives.limits.toml")
-
-import importlib.util  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("pex", PEX)
 pex = importlib.util.module_from_spec(_spec)
