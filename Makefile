@@ -10,7 +10,7 @@ CONFIGS := primitives spst
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: setup gds pex checks guard-ring lvs spec signoff sizing own-tests test clean
+.PHONY: setup gds pex checks guard-ring resistor-layers lvs spec signoff sizing own-tests test clean
 
 setup:
 	$(STAGE) setup bash flow/setup.sh
@@ -46,6 +46,7 @@ pex-cells:
 
 checks: gds pex
 	$(STAGE) guard_ring $(MAKE) --no-print-directory guard-ring
+	$(STAGE) resistor_layers $(MAKE) --no-print-directory resistor-layers
 
 # Reads build/gds as it stands, so that a planted fault is judged on its own build
 guard-ring:
@@ -54,6 +55,10 @@ guard-ring:
 		$(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds $$cell || status=1; \
 	done; \
 	exit $$status
+
+# Every drawn cell; signoff runs it with LAYER_FLAGS=--figure as the layers bench
+resistor-layers:
+	@$(PYTHON_EXE) checks/resistor_layers.py --mag-dir build/mag --netlist-dir build/netlist $(LAYER_FLAGS) build/gds/*.gds
 
 lvs spec: gds pex
 	status=0; \

@@ -114,8 +114,8 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - LVS of the switch reads the .mag view, while a KLayout step later adds EXTBlock and nSD for rhigh to the GDS. A missed nSD in one subcell turns rhigh into rppd (about 260 instead of 1,360 ohm per square). DRC still passes, and LVS on the .mag passes too.
      - major
      - A project check on the final GDS of the switch that every rhigh body in the .mag has its full layer set, and that their count equals the count in the netlist. A planted missing-nSD fault.
-     - The switch and rbias are not built.
-     - Not built, gintar:review2:4.
+     - checks/resistor_layers.py reads every drawn cell's .mag view, schematic and final GDS. It fails when nSD, pSD or EXTBlock encloses a body by less than 0.18 um, when a body lies over nBuLay, when the body count differs from the schematic's rhigh count, and when the extracted netlist of the bench's cell holds another number of rhigh devices. It runs inside `signoff run` as the layers bench, whose figure the project row resistor_layers holds at zero.
+     - signoff run of signoff/primitives.toml: row resistor_layers at 0 on all 17 cells, and the fault rhigh_nsd_missing (nSD left off the body of rb) caught. tests/test_resistor_layers.py. On the switch's GDS it waits for the switch, gintar:review:14.
    * - 5
      - The series resistance in the spiral model has no temperature coefficient and no worst-case metal corner (wcs). Aluminium gains about 0.39 %/K, so a Q of 13 at 27 C becomes about 9.5 to 11 at ss_hot. The bench would still print 13 and spiral_q (min 12, stretch) would pass. Insertion loss at the hot corners would come out 0.1 to 0.3 dB too good.
      - major
@@ -156,7 +156,7 @@ After the second review the plan changed: the line follows ctl_b through a divid
      - gintar_spst holds inductor3, so signoff runs the kit's KLayout LVS deck on its GDS. A GDS written by Magic from the .mag has no nSD or EXTBlock on rhigh, so rbias and rdown extract as plain poly and join ctl_b, the centre tap and vss. The deck also drops a poly resistor that lies over nBuLay.
      - minor
      - The spst configuration names the GDS after the KLayout layer step, the resistor layer check reads the same file, and every rhigh body stays off nBuLay.
-     - spst lvs and checks/resistor_layers.py on the spst GDS. Not built, gintar:review:14.
+     - spst lvs and checks/resistor_layers.py on the spst GDS. The check runs on every primitive (see case 4 of the second review), and every rbias cell is drawn without nBuLay. The switch is not built, gintar:review:14.
    * - 15
      - Only the spiral metal followed temperature. A 1 ohm strap from Magic is 1.38 ohm at 125 C, and isolation at ss_hot read about 0.65 dB high in an ideal network (30.8 against 30.2 dB).
      - minor
@@ -398,7 +398,7 @@ flow/pex.py was probed with constructed GDS cells and netlists written to break 
 Corners at which faults are caught
 ----------------------------------
 
-The faults of the architecture (section Planted faults) are listed below. The two guard ring faults are caught by a layout check, which has no corner. The others are not built yet and keep their pending rows. The corner of each will be entered here once its fault is reported as caught.
+The faults of the architecture (section Planted faults) are listed below. The two guard ring faults and the missing nSD are caught by layout checks, which have no corner. The others are not built yet and keep their pending rows. The corner of each will be entered here once its fault is reported as caught.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -422,3 +422,6 @@ The faults of the architecture (section Planted faults) are listed below. The tw
    * - Buried layer of a shunt removed (tests/faults/buried_layer_removed.patch)
      - guard ring check
      - caught on every shunt cell, rule nbl.cover (faults check of signoff/primitives.toml)
+   * - nSD left off one rhigh body in the final GDS (tests/faults/rhigh_nsd_missing.patch, the layer step skips the body of rb)
+     - checks/resistor_layers.py
+     - caught by the project row resistor_layers ("body has no nSD" on rb), faults check of signoff/primitives.toml

@@ -54,7 +54,7 @@ proc gintar::pin {name layer x0 y0 x1 y1 index direction use} {
     gintar::set_box $x0 $y0 $x1 $y1
     label $name c $layer
     port make $index
-    port direction $direction
+    port class $direction
     port use $use
 }
 

@@ -36,12 +36,22 @@ proc gintar::parse_options {command spec arguments} {
         dict set values $name [lindex $arguments $index]
     }
 
+    # An option whose default is empty stays empty until it is given
     foreach entry $spec {
         lassign $entry name kind default limits
         set value [dict get $values $name]
+        if {$default eq "" && [lsearch -exact $given $name] < 0} {
+            continue
+        }
         dict set values $name [gintar::check_value $command $name $kind $limits $value]
     }
     return $values
+}
+
+proc gintar::check_name {command name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "$command: cell name \"$name\" must start with a letter and hold only letters, digits and _"
+    }
 }
 
 proc gintar::check_value {command name kind limits value} {
@@ -57,6 +67,11 @@ proc gintar::check_value {command name kind limits value} {
                 error "$command: -$name is \"$value\", not a whole number (allowed [lindex $limits 0] to [lindex $limits 1])"
             }
             set value [scan $value %d]
+        }
+        value {
+            if {![regexp {^[+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value] || $value <= 0} {
+                error "$command: -$name is \"$value\", not a positive number"
+            }
         }
         real {
             if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value]} {

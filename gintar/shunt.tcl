@@ -28,9 +28,7 @@ proc gintar::shunt {name args} {
         {ring choice closed {closed}}
     }
     set options [gintar::parse_options gintar::shunt $spec $args]
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        error "gintar::shunt: cell name \"$name\" must start with a letter and hold only letters, digits and _"
-    }
+    gintar::check_name gintar::shunt $name
 
     gintar::new_cell $name
     gintar::draw_shunt $options

@@ -1,6 +1,8 @@
 import os
-import re
 
+from benchlog import figures as post_figures
+from benchlog import ideal_run as bench_run
+from benchlog import refused as post_refused
 from common import ROOT, run
 
 BENCH = os.path.join(ROOT, "benches", "shunt.sp")
@@ -9,36 +11,15 @@ FIGURES = os.path.join(ROOT, "benches", "shunt_figures.py")
 
 def ideal_run(work, case):
     """The shunt bench with the cell replaced by an ideal R and C."""
-    with open(BENCH, encoding="utf-8") as handle:
-        body = handle.read().splitlines()[1:]
-    deck = os.path.join(work, "shunt_ideal.sp")
-    with open(deck, "w", encoding="utf-8") as handle:
-        handle.write("shunt bench on ideal parts\n.param vdd=3.3\n")
-        handle.write(f".include {os.path.join(ROOT, 'tests', 'cases', case)}\n")
-        handle.write("\n".join(body) + "\n")
-    result = run(["ngspice", "-b", deck], cwd=work)
-    log = os.path.join(work, "run.log")
-    with open(log, "w", encoding="utf-8") as handle:
-        handle.write(result.stdout)
-    assert result.returncode == 0, result.stderr[-1000:]
-    return log
+    return bench_run(work, BENCH, case)
 
 
 def figures(log):
-    result = run(["python3", FIGURES, log])
-    assert result.returncode == 0, result.stderr
-    values = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return {name: float(value) for name, value in values.items()}
+    return post_figures(FIGURES, log)
 
 
 def refused(work, text):
-    log = os.path.join(work, "garbled.log")
-    with open(log, "w", encoding="utf-8") as handle:
-        handle.write(text)
-    result = run(["python3", FIGURES, log])
-    assert result.returncode != 0, f"accepted: {text!r}"
-    assert result.stdout == "", "no figure may be printed from a bad log"
-    assert "shunt_figures" in result.stderr
+    post_refused(work, FIGURES, text)
 
 
 def close(value, expected, tolerance=1e-3):

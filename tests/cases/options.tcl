@@ -1,47 +1,6 @@
 # Option handling of gintar::shunt, run inside Magic by tests/test_package.py.
-# Prints one line per case: "ok NAME" or "not ok NAME: reason".
-lappend auto_path [file join $env(GINTAR_ROOT) gintar]
-package require gintar
-set gintar::mag_dir [file join $env(GINTAR_WORK) mag]
-set gintar::netlist_dir [file join $env(GINTAR_WORK) netlist]
-
-proc nothing_left {name} {
-    set left {}
-    if {[file exists [file join $gintar::mag_dir $name.mag]]} {lappend left "a .mag"}
-    if {[file exists [file join $gintar::netlist_dir $name.spice]]} {lappend left "a netlist"}
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {lappend left "a cell in Magic"}
-    return $left
-}
-
-# Each case must fail with a message holding every word in expected, and
-# must leave no view of the cell behind.
-proc refused {case expected args} {
-    set name bad_$case
-    if {![catch {gintar::shunt $name {*}$args} message]} {
-        puts "not ok $case: gintar::shunt $args was accepted"
-        return
-    }
-    foreach word $expected {
-        if {[string first $word $message] < 0} {
-            puts "not ok $case: message \"$message\" does not name \"$word\""
-            return
-        }
-    }
-    set left [nothing_left $name]
-    if {$left ne ""} {
-        puts "not ok $case: left [join $left {, }] behind"
-        return
-    }
-    puts "ok $case"
-}
-
-proc accepted {case args} {
-    if {[catch {gintar::shunt ok_$case {*}$args} message]} {
-        puts "not ok $case: $message"
-    } else {
-        puts "ok $case"
-    }
-}
+set command gintar::shunt
+source [file join $env(GINTAR_ROOT) tests cases option_cases.tcl]
 
 refused unknown_option {-width} -width 10
 refused missing_value {-nf {needs a value}} -w 10 -nf

@@ -2,7 +2,7 @@
 
 Gintar is a Tcl package for Magic that draws parameterised 3.3 V RF primitives on IHP SG13G2, and the blocks built from them: a reflective SPST shunt switch for the 5 GHz band and its 1.2 V to 3.3 V control driver. Every layout is drawn by the package with Magic's paint, box and label commands. No kit generator is called and no kit cell is copied. Each primitive writes its schematic subcircuit from the option values by code that never reads the drawn geometry, so a drawing fault shows up in LVS.
 
-Today the package draws the isolated shunt device. The spiral, the bias resistor, the DC block, the level shifter and both blocks are still open, and `signoff/pending` lists every part of the specification that is not built or not met.
+Today the package draws the isolated shunt device, the rhigh bias resistor and the MIM capacitor. The spiral, the level shifter and both blocks are still open, and `signoff/pending` lists every part of the specification that is not built or not met.
 
 ## Quick start
 
@@ -71,19 +71,54 @@ The kit's models are characterised on fingers up to 10 um wide (process specific
 
 Source regions are 0.60 um long and drain regions 0.38 um. Each finger runs on narrow Metal1 (0.16 um on the source, 0.20 um on the drain) and takes Via1 and Metal2 only at the end where it leaves the device: the lower 40 % of a source finger and the upper 30 % of a drain finger. The source bus is Metal2 and Metal3, one sixtieth of the total width wide. The drain bus is Metal3 alone, one hundred and fiftieth of the total width wide, over a 1 um Metal2 pad with a Via2 array at each drain finger. Both buses are at least 2 um wide. doc/shunt_layout.md gives every layout tried with its figures.
 
+### gintar::rbias
+
+One rhigh resistor with a poly head and contacts at each end, and Metal1 ports a and b on the heads. `-kohm` asks for a value, and the proc chooses the body from the kit's formula for rhigh. `-l` sets the body directly instead.
+
+| option | meaning | default | range |
+|---|---|---|---|
+| -kohm | value asked for, kohm | | see below |
+| -w | body width, um | 1 | 0.5 to 10 |
+| -l | length of each straight segment, um | | 0.5 to 200 |
+| -bends | number of bends of the serpentine | chosen with -kohm, 0 with -l | 0 or 2 to 40 |
+
+Exactly one of -kohm and -l must be given. The value of a body of b bends and mean segment length l is the one the kit's rhigh subcircuit gives at res_typ and 27 C:
+
+R = 1360 ohm x ((b + 1) l + (2 / 1.85 x (w - 0.04) + 0.18) b) / (w - 0.08) + 2 x 80 ohm um / w
+
+The model narrows the body by 0.08 um. The process specification (section 2.9) gives a line width delta of 0.04 um, so its hand value is 4 % lower for a 1 um body and 9 % lower at 0.5 um. With -kohm and no -bends, the body is folded until no segment is longer than 40 um. The accepted range at width w runs from a straight 0.5 um body to 2,000 kohm or 40 bends of 40 um, whichever is less (0.899 to 2,000 kohm at 1 um, 0.0845 to 285 kohm at 10 um), and a value outside it is refused with the range. With -bends given, the range is that of segments from 1 to 200 um.
+
+Segments are 0.18 um apart, which is the spacing the kit's formula assumes, so signoff extracts the bent body with the segment length that the schematic gives. The two end segments are drawn w + 0.4 um longer so that each head clears the neighbouring bend by 0.4 um (Sal.c plus Sal.d), and the schematic's l is the mean. One bend would put both heads side by side 0.18 um apart, so -bends 1 is refused. Each contact lies exactly 0.2 um from the body (Rhi.d). The schematic ties the resistor's substrate terminal to node 0, as the extraction does. Left floating, the kit model's dependence on the body voltage moved rbias_line by 17 % in a schematic simulation.
+
+### gintar::cblock
+
+One cap_cmim: a MIM plate over Metal5, which encloses it by 0.6 um (MIM.c), with Vmim cuts over the whole plate and TopMetal1 above. The top plate is the first port (LVS expects it first).
+
+| option | meaning | default | range |
+|---|---|---|---|
+| -w | plate width, um | 10 | 1.14 to 75 |
+| -l | plate length, um | 10 | 1.14 to 75 |
+
+The plate area must lie between 1.30 and 5,625 um2 (MIM.f, MIM.g). TopMetal1 is widened to 1.64 um (TM1.a) around a smaller plate. The value asked for is 1.5 fF/um2 x w x l + 0.04 fF/um x 2 (w + l) (process specification, section 2.12).
+
+| port | layer |
+|---|---|
+| top | TopMetal1 over the plate |
+| bottom | Metal5, the strip left of the plate |
+
 ## Layout
 
 | path | holds |
 |---|---|
 | gintar/ | the package: pkgIndex.tcl, option parsing, geometry, schematic writer, size file reader, one file per primitive |
-| designs/ | design scripts (primitives.tcl draws the shunt variants) and spst.sizes, the switch sizes that make sizing writes |
+| designs/ | design scripts (primitives.tcl draws the primitive variants) and spst.sizes, the switch sizes that make sizing writes |
 | sizing/ | the sizing study in Python (`make sizing`), and devices.csv, the device table it generates |
 | flow/ | Magic batch runner, the KLayout layer step, make pex (pex.py), set-up and stage timing |
 | benches/ | ngspice decks and their post-processing |
 | signoff/ | configurations, the locked limits copied unchanged, pending |
-| checks/ | the project's own layout checks (guard_ring.py) |
+| checks/ | the project's own layout checks (guard_ring.py, resistor_layers.py) |
 | build/pex/ | the project's own extracted netlists, written by make pex (not committed) |
-| doc/ | design_review.rst, sizing.md and the study's plots, shunt_layout.md |
+| doc/ | design_review.rst, sizing.md and the study's plots, shunt_layout.md, passives.md |
 | tests/ | own tests for pytest with their set-up in conftest.py, inputs in tests/cases, planted faults in tests/faults, listed misses in tests/misses |
 
 Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um.
@@ -141,14 +176,25 @@ The check does not cover these points:
 - An NWell ring of exactly 3.0 um generates no nBuLay in the deck's derivation, while the layout rules (section 4.2) say NWell of 3.0 um or more does. The check follows the deck, so such a ring fails when it depends on that nBuLay.
 - Widths and enclosures over 100 um are printed as "over 100".
 
+## Resistor layer check
+
+Magic's GDS of an rhigh body lacks nSD and EXTBlock, which `flow/gds_layers.py` adds. Without nSD the body is rppd in silicon (about 260 instead of 1,360 ohm per square), while DRC still passes. `checks/resistor_layers.py` reads every drawn cell's .mag view (subcells included), its schematic and its final GDS, and reports a fault when
+
+- nSD, pSD or EXTBlock encloses an rhigh body by less than 0.18 um (Rhi.c, Rhi.e), or is missing,
+- a body lies over nBuLay, where the kit's LVS deck drops the resistor,
+- the number of bodies differs from the number of rhigh resistors in the schematic (through its subcircuits, times m), or
+- an extracted netlist given with `--extracted` holds another number of rhigh devices for that cell than the cell has bodies.
+
+`make resistor-layers` runs it on every GDS in build/gds and exits with 1 on a fault. In `signoff run` it is the command bench layers, which prints the number of faults as `layers.faults`, and the project row resistor_layers holds that at zero. The bench also passes signoff's extracted netlist of rbias_line, so the rhigh devices read back from the final GDS are counted too. The check exits with 2 when a file is missing or unreadable, a schematic lacks the cell's subcircuit, or a subcell is arrayed. It does not read nBuLay that the process derives from wide NWell, only the drawn layer.
+
 ## Sign-off configurations
 
 | configuration | cells | state |
 |---|---|---|
-| signoff/primitives.toml | the shunt variants below | drc, lvs, pex with wire resistance, lef, spec, faults (p+ ring opened, buried layer removed) |
+| signoff/primitives.toml | the shunt, bias resistor and capacitor variants below | drc, lvs, pex with wire resistance, lef, spec, faults (p+ ring opened, buried layer removed, nSD left off an rhigh body) |
 | signoff/spst.toml | gintar_spst, gintar_lshift | not drawn, every row open |
 
-The shunt variants drawn by designs/primitives.tcl:
+The variants drawn by designs/primitives.tcl:
 
 | cell | options | why |
 |---|---|---|
@@ -157,5 +203,19 @@ The shunt variants drawn by designs/primitives.tcl:
 | shunt_min | -w 0.3 -nf 1 | smallest finger, single finger |
 | shunt_long | -w 1 -nf 3 -l 10 | longest gate, odd finger count |
 | shunt_many | -w 0.5 -nf 100 | most fingers |
+| rb | -kohm 14 | the package's example call |
+| rbias_gate | -kohm 2 | gate feed of the switch |
+| rbias_well | -kohm 10 | p-well and isolation-well feeds |
+| rbias_line | -kohm 440 | line bias resistor of the divider (rbias), `[vars] rbias` |
+| rbias_min | -w 10 -kohm 0.0846 | least value the proc accepts |
+| rbias_max | -kohm 2000 | greatest value the proc accepts |
+| rbias_narrow | -w 0.5 -l 0.5 | smallest body |
+| cin | -w 40 -l 40 | the package's example call |
+| cblock_dc | -w 51.59 -l 51.59 | 4 pF DC block of the switch, `[vars] cblock` |
+| cblock_bypass | -w 25.77 -l 25.77 | 1 pF gate bypass |
+| cblock_min | -w 1.14 -l 1.145 | smallest plate (MIM.a, MIM.f) |
+| cblock_max | -w 75 -l 75 | largest plate (MIM.g) |
 
 Only shunt300 has a bench (benches/shunt.sp). It prints Ron from the operating point at full gate drive, and Coff from the imaginary part of the drain admittance at 5.5 GHz with the gate at RF ground, the p-well floated through 10 kohm and the drain at vdd. The extracted netlist carries wire resistance (`parasitics = "rc"`), so the straps and buses are part of Ron.
+
+The shunt cells are signed off on make pex's netlist, the bias resistors and capacitors on signoff's own extraction, which has nothing that make pex would add. benches/rbias.sp puts vdd across every rbias variant and prints its DC resistance and its distance from the value asked for. benches/cblock.sp drives every cblock variant's top plate with 1 V AC at 5.5 GHz over vdd of bias and reads the current that leaves the bottom plate, so the plates' capacitance to the substrate is not counted. It prints the series capacitance and its distance from the plate's value. The stretch rows rbias_error and cblock_error judge rbias_line and cblock_dc, and every other variant's figures are printed beside them. doc/passives.md gives them per corner.
