@@ -5,15 +5,34 @@ import sys
 
 import klayout.db as db
 
-# GDS layers (SG13G2 layout rules, section 2)
-LAYERS = {
-    "nSD": (7, 0),
-    "pSD": (14, 0),
-    "EXTBlock": (111, 0),
-    "nBuLay": (32, 0),
+# GDS layers (SG13G2 layout rules, section 2). Each layer that encloses a
+# body is given with its least enclosure in um.
+ENCLOSING = {
+    "nSD": ((7, 0), 0.18),          # Rhi.c
+    "pSD": ((14, 0), 0.18),         # Rhi.c
+    "EXTBlock": ((111, 0), 0.18),   # Rhi.e
+    "SalBlock": ((28, 0), 0.0),
+    "RES": ((128, 0), 0.0),         # the resistor marker of the kit's LVS deck
 }
-IMPLANTS = ("nSD", "pSD", "EXTBlock")
-ENCLOSURE_UM = 0.18            # Rhi.c and Rhi.e
+
+# Layers under which the kit's KLayout LVS deck drops a poly resistor
+# (polyres_exclude of its resistor derivations)
+EXCLUDING = {
+    "Activ": [(1, 0), (1, 22)],
+    "Activ:mask": [(1, 20)],
+    "PWell:block": [(46, 21)],
+    "nSD:block": [(7, 21)],
+    "nBuLay": [(32, 0)],
+    "ThickGateOx": [(44, 0)],
+    "TRANS": [(26, 0)],
+    "EmWind": [(33, 0)],
+    "EmWiHV": [(156, 0)],
+    "Recog:diode": [(99, 31)],
+    "Recog:esd": [(99, 30)],
+    "IND": [(27, 0)],
+    "IND:pin": [(27, 2)],
+    "Substrate": [(40, 0)],
+}
 BODY_LAYER = "xpolyres"        # Magic's rhigh body
 LAMBDA_UM = 0.01
 
@@ -66,6 +85,8 @@ def read_mag(path):
                 raise InputError(f"{where}: unreadable transform line")
             a, b, c, d, e, f = (int(word) for word in words[1:])
             uses[-1]["transform"] = (a, b, c * scale, d, e, f * scale)
+        elif words[0] == "tri" and section == BODY_LAYER:
+            raise InputError(f"{where}: a body with a slanted edge is not read by this check")
         elif words[0] == "rect" and section == BODY_LAYER:
             if len(words) != 5 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:]):
                 raise InputError(f"{where}: unreadable rect line")
@@ -111,34 +132,61 @@ ROTATIONS = {
 
 
 # SCHEMATIC
-def read_spice(path, seen=()):
-    """Logical lines of a SPICE file and the files it includes."""
-    if path in seen:
+COMMENT = re.compile(r"(?:^|\s)\$|//|;")
+
+
+def read_spice(path, seen=(), section=None):
+    """Logical lines of a SPICE file and the files it includes.
+
+    With a section, only the lines between ".lib SECTION" and ".endl" are read,
+    as ngspice reads ".lib FILE SECTION".
+    """
+    key = (os.path.realpath(path), (section or "").lower())
+    if key in seen:
         raise InputError(f"{path} includes itself")
-    raw = read_lines(path)
-    lines = []
-    for number, line in enumerate(raw, 1):
-        text = line.split(";", 1)[0].rstrip()
+    lines, current = [], None
+    for number, line in enumerate(read_lines(path), 1):
+        where = f"{path}:{number}"
+        text = COMMENT.split(line, 1)[0].rstrip()
+        text = re.sub(r"\s*=\s*", "=", text)
         if not text.strip() or text.lstrip().startswith("*"):
             continue
+        words = text.split()
+        keyword = words[0].lower()
+
+        # library sections
+        if keyword == ".lib" and len(words) == 2:
+            if section is None:
+                raise InputError(f"{where}: .lib section {words[1]} in a file not read as a library")
+            current = words[1].lower()
+            continue
+        if keyword == ".endl":
+            current = None
+            continue
+        if section is not None and current != section.lower():
+            continue
+
         if text.lstrip().startswith("+"):
             if not lines:
-                raise InputError(f"{path}:{number}: continuation with nothing to continue")
+                raise InputError(f"{where}: continuation with nothing to continue")
             lines[-1] = (lines[-1][0] + " " + text.lstrip()[1:], lines[-1][1])
             continue
-        words = text.split()
-        if words[0].lower() == ".include":
-            if len(words) != 2:
-                raise InputError(f"{path}:{number}: unreadable .include line")
-            name = words[1].strip("'\"")
-            lines += read_spice(os.path.join(os.path.dirname(path), name), seen + (path,))
+        if keyword in (".include", ".inc", ".lib"):
+            if len(words) != (3 if keyword == ".lib" else 2):
+                raise InputError(f"{where}: unreadable {keyword} line")
+            name = os.path.join(os.path.dirname(path), words[1].strip("'\""))
+            lines += read_spice(name, seen + (key,), words[2] if keyword == ".lib" else None)
             continue
-        lines.append((text.strip(), f"{path}:{number}"))
+        lines.append((text.strip(), where))
     return lines
 
 
-def subcircuits(lines):
-    """Instances of every subcircuit: name to a list of (model, multiplier)."""
+def subcircuits(lines, resistor_cards=False):
+    """Instances of every subcircuit: name to a list of (model, multiplier).
+
+    With resistor_cards, R cards that name a model count too, as the kit's
+    KLayout LVS deck writes its extracted resistors.
+    """
     found, current = {}, None
     for text, where in lines:
         words = text.split()
@@ -154,10 +202,12 @@ def subcircuits(lines):
             if current is None:
                 raise InputError(f"{where}: .ends outside a subcircuit")
             current = None
-        elif current is not None and keyword[0] == "x":
+        elif current is not None and (keyword[0] == "x" or (resistor_cards and keyword[0] == "r")):
             plain = [word for word in words[1:] if "=" not in word]
             parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             if len(plain) < 2:
+                if keyword[0] == "r":
+                    continue
                 raise InputError(f"{where}: instance {words[0]} has no model")
             multiplier = parameters.get("m", "1")
             if not re.fullmatch(r"[1-9]\d*", multiplier):
@@ -197,36 +247,44 @@ def gds_layers(path, cell):
     if not layout.has_cell(cell):
         raise InputError(f"{path}: no cell {cell}")
     top = layout.cell(cell)
-    regions = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(db.LayerInfo(layer, datatype))
-        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        regions[name] = region.merged()
-    return layout.dbu, regions
+
+    def flat(pairs):
+        region = db.Region()
+        for layer, datatype in pairs:
+            index = layout.find_layer(db.LayerInfo(layer, datatype))
+            if index is not None:
+                region.insert(top.begin_shapes_rec(index))
+        return region.merged()
+
+    enclosing = {name: flat([pair]) for name, (pair, _) in ENCLOSING.items()}
+    excluding = {name: flat(pairs) for name, pairs in EXCLUDING.items()}
+    return layout.dbu, enclosing, excluding
 
 
 def check_cell(gds, mag_dir, netlist_dir, cell=None):
     """Faults of one cell, as lines, and its number of rhigh bodies."""
     cell = cell or os.path.splitext(os.path.basename(gds))[0]
-    dbu, layers = gds_layers(gds, cell)
-    bodies = mag_bodies(mag_dir, cell, dbu).merged()
+    dbu, enclosing, excluding = gds_layers(gds, cell)
+    # Bodies that meet only at a corner stay apart, as Magic extracts them
+    bodies = mag_bodies(mag_dir, cell, dbu).merged(True, 0)
     schematic = rhigh_count(os.path.join(netlist_dir, cell + ".spice"), cell)
     faults = []
     count = bodies.count()
     if count != schematic:
         faults.append(f"{count} rhigh bodies in the layout, {schematic} rhigh resistors in the schematic")
-    grow = round(ENCLOSURE_UM / dbu)
     for body in sorted(bodies.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
         single = db.Region(body)
         box = body.bbox()
         place = f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
-        for name in IMPLANTS:
-            if (single & layers[name]).is_empty():
+        for name, (_, enclosure) in ENCLOSING.items():
+            if (single & enclosing[name]).is_empty():
                 faults.append(f"body at {place} has no {name}")
-            elif not (single.sized(grow) - layers[name]).is_empty():
-                faults.append(f"body at {place}: {name} covers it by less than {ENCLOSURE_UM} um")
-        if not (single & layers["nBuLay"]).is_empty():
-            faults.append(f"body at {place} lies over nBuLay, where the kit's LVS deck drops it")
+            elif not (single.sized(round(enclosure / dbu)) - enclosing[name]).is_empty():
+                short = f"covers it by less than {enclosure} um" if enclosure else "leaves part of it bare"
+                faults.append(f"body at {place}: {name} {short}")
+        for name, region in excluding.items():
+            if not (single & region).is_empty():
+                faults.append(f"body at {place} lies over {name}, where the kit's LVS deck drops it")
     return faults, count
 
 
@@ -244,7 +302,7 @@ def main(argv=None):
         print("resistor_layers: no GDS given", file=sys.stderr)
         return 2
     try:
-        extracted = [subcircuits(read_spice(path)) for path in options.extracted]
+        extracted = [subcircuits(read_spice(path), resistor_cards=True) for path in options.extracted]
     except InputError as problem:
         print(f"resistor_layers: {problem}", file=sys.stderr)
         return 2

@@ -114,8 +114,8 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - LVS of the switch reads the .mag view, while a KLayout step later adds EXTBlock and nSD for rhigh to the GDS. A missed nSD in one subcell turns rhigh into rppd (about 260 instead of 1,360 ohm per square). DRC still passes, and LVS on the .mag passes too.
      - major
      - A project check on the final GDS of the switch that every rhigh body in the .mag has its full layer set, and that their count equals the count in the netlist. A planted missing-nSD fault.
-     - checks/resistor_layers.py reads every drawn cell's .mag view, schematic and final GDS. It fails when nSD, pSD or EXTBlock encloses a body by less than 0.18 um, when a body lies over nBuLay, when the body count differs from the schematic's rhigh count, and when the extracted netlist of the bench's cell holds another number of rhigh devices. It runs inside `signoff run` as the layers bench, whose figure the project row resistor_layers holds at zero.
-     - signoff run of signoff/primitives.toml: row resistor_layers at 0 on all 17 cells, and the fault rhigh_nsd_missing (nSD left off the body of rb) caught. tests/test_resistor_layers.py. On the switch's GDS it waits for the switch, gintar:review:14.
+     - checks/resistor_layers.py reads every drawn cell's .mag view, schematic and final GDS. It fails when nSD, pSD or EXTBlock encloses a body by less than 0.18 um or SalBlock or the RES marker leaves part of it bare, when a body lies under nBuLay or another layer for which the kit's LVS deck drops poly resistors, when the body count differs from the schematic's rhigh count, and when the extracted netlist of the bench's cell holds another number of rhigh devices. It runs inside `signoff run` as the layers bench, whose figure the project row resistor_layers holds at zero.
+     - signoff run of signoff/primitives.toml: row resistor_layers at 0 on all 17 cells, and the fault rhigh_nsd_missing (nSD left off the body of rb) caught. tests/test_resistor_layers.py and tests/test_resistor_layers_probe.py. On the switch's GDS it waits for the switch, gintar:review:14.
    * - 5
      - The series resistance in the spiral model has no temperature coefficient and no worst-case metal corner (wcs). Aluminium gains about 0.39 %/K, so a Q of 13 at 27 C becomes about 9.5 to 11 at ss_hot. The bench would still print 13 and spiral_q (min 12, stretch) would pass. Insertion loss at the hot corners would come out 0.1 to 0.3 dB too good.
      - major
@@ -394,6 +394,101 @@ flow/pex.py was probed with constructed GDS cells and netlists written to break 
      - none
      - None. Magic writes neither for this kit, and pex would otherwise have to merge a second tc1. The README states the card forms it reads.
      - test_netlist_forms
+
+Resistor layer check probe
+--------------------------
+
+checks/resistor_layers.py was probed with 54 constructed cases written to break it: implants with holes, notches and several pieces, layers on other datatypes, corner-touching and overlapping bodies, subcells at every orientation, nested and used twice, magscale that differs between parent and child, GDS of other database units, and schematics with comments, continuation lines, includes, library sections and R cards. The cases below failed it. Holes and notches in nSD, pieces that together cover the body, implants in a GDS subcell, 7/21 and 32/21 standing in for nSD and nBuLay, bodies abutting nBuLay, a 4 mm body, every orientation and database unit tried, and nested subcircuits used twice gave the right answer before the fixes. The cases are held in tests/test_resistor_layers_probe.py and tests/test_resistor_layers.py.
+
+.. list-table:: Probe of the resistor layer check
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A schematic rhigh with M=2 in upper case was counted once, and an RHIGH model not at all, so two drawn bodies failed the count.
+     - minor
+     - Parameter and model names are read without regard to case.
+     - test_schematic_with_upper_case_m_counts_twice, test_extracted_upper_case
+   * - 2
+     - Two bodies that meet only at a corner were counted as one body, while Magic extracts two resistors.
+     - minor
+     - Bodies are merged with corner-touching pieces kept apart.
+     - test_bodies_touching_at_a_corner_are_two
+   * - 3
+     - A body drawn with a slanted edge (a tri line) was read without that part, so a part outside the implants passed.
+     - major
+     - A slanted body is refused as unreadable (exit 2).
+     - test_triangle_of_body_outside_implants_fails
+   * - 4
+     - A body under nSD:block or ThickGateOx passed, while the kit's KLayout LVS deck drops every poly resistor under these and under Activ, PWell:block, TRANS, EmWind, EmWiHV, the recognition layers, IND and Substrate.
+     - major
+     - Every layer of the deck's exclusion fails the body, as nBuLay did. SalBlock and the RES marker must also cover it, since the deck needs both.
+     - test_nsd_block_over_covered_body_fails, test_thick_oxide_over_body_fails, test_body_one_step_under_inductor_marker_fails, test_body_without_salblock_fails, test_body_without_resistor_marker_fails
+   * - 5
+     - A $ or // comment after an instance was read as part of it, so a comment naming rhigh counted an rppd as rhigh, and a comment after rhigh hid it.
+     - major
+     - Both comment forms are cut, as ngspice cuts them.
+     - test_dollar_comment_naming_rhigh_is_not_the_model, test_end_of_line_comments_after_rhigh
+   * - 6
+     - Spaces around = (m = 2) made the model word 2, so rhigh was counted 0.
+     - minor
+     - Spaces around = are removed before the card is split.
+     - test_spaces_around_equals
+   * - 7
+     - .inc was not read as .include, and .lib FILE SECTION was not followed.
+     - minor
+     - Both are read, and a .lib call reads only its section.
+     - test_short_include_card, test_lib_section
+   * - 8
+     - A file that includes itself through ./ ended in a Python traceback.
+     - minor
+     - Include loops are found on the real path and refused (exit 2).
+     - test_file_including_itself_through_dot_folder_is_refused
+   * - 9
+     - R cards of rhigh, as the kit's KLayout LVS deck writes its extracted resistors, were not counted in --extracted netlists.
+     - minor
+     - R cards that name rhigh count in extracted netlists. In a schematic they do not, because ngspice refuses them.
+     - test_extracted_r_cards_of_kit_deck, test_r_card_is_not_the_kit_rhigh
+
+Primitive layout probe
+----------------------
+
+gintar::rbias and gintar::cblock were drawn at 61 option values at the edges and corners of their ranges (widths from 0.5 to 10 um with 0 to 40 bends, segments from 0.5 to 200 um, values at each end of each width's range and where the folding changes, plates from 1.14 um to 75 um in both orders) and run through signoff's DRC and LVS, the resistor layer check, and ngspice on the schematics. LVS passed every cell, the extracted w, l and b of every resistor agreed with its schematic within 0.011 %, and every schematic came within 0.11 % of the value its title gives. The cases below failed. After the fixes all 61 cells pass DRC and LVS (the same signoff run in a scratch copy).
+
+.. list-table:: Layout probe of the bias resistor and the capacitor
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Plates with a side of 1.165, 1.205, 1.335, 1.375, 1.415, 1.455, 1.545, 1.585 or 1.625 um got TopMetal1 1.635 um wide and failed TM1.a. The widening of half a grid step was rounded inward on both sides.
+     - major
+     - The widening is rounded up to whole grid steps on each side.
+     - test_cblock_top_metal (every side listed)
+   * - 2
+     - With -kohm and automatic folding at -w 9 and above, values such as 5.51 to 6.28 kohm at -w 10 were refused for segments under 1 um, although no -bends was given.
+     - minor
+     - Automatic folding stops short of a fold whose segments would be under 1 um, and the body stays straight past 40 um.
+     - test_rbias_wide_fold
+   * - 3
+     - A plate of 74.995 um was written as 75u in the schematic, because sizes were printed with four digits.
+     - minor
+     - Sizes are printed with six significant digits.
+     - test_cblock_schematic (case five_digits)
+   * - 4
+     - The cblock bench read Im(Y) / omega, which falls short of the series capacitance by 1 / (1 + (omega R C)^2) when the plates have series resistance (2,600 fF behind 2 ohm read 2,518.7 fF).
+     - minor
+     - The capacitance is taken from the impedance.
+     - test_cblock_bench.test_series_resistor
 
 Corners at which faults are caught
 ----------------------------------

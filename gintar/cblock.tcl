@@ -45,15 +45,21 @@ proc gintar::draw_cblock {options} {
     gintar::rect mimcap 0 0 $w $l
     gintar::rect mimcc 0 0 $w $l
 
-    # TopMetal1 of a small plate is widened to TM1.a around it
-    set grow_x [expr {max(0.0, ($gintar::cblock_rules::top_metal - $w) / 2.0)}]
-    set grow_y [expr {max(0.0, ($gintar::cblock_rules::top_metal - $l) / 2.0)}]
+    # TopMetal1 of a small plate is widened to TM1.a around it, each side by
+    # whole grid steps so that rounding never leaves it 5 nm short
+    set grow_x [gintar::cblock_widening $w]
+    set grow_y [gintar::cblock_widening $l]
     set top_box [list [expr {-$grow_x}] [expr {-$grow_y}] [expr {$w + $grow_x}] [expr {$l + $grow_y}]]
     gintar::rect m6 {*}$top_box
 
     # PORTS
     gintar::pin top m6 {*}$top_box 1 inout signal
     gintar::pin bottom m5 [expr {-$margin}] 0 0 $l 2 inout signal
+}
+
+proc gintar::cblock_widening {side} {
+    set steps [expr {($gintar::cblock_rules::top_metal - $side) / 2.0 / $gintar::grid}]
+    return [expr {max(0, int(ceil($steps - 1e-6))) * $gintar::grid}]
 }
 
 proc gintar::cblock_schematic {name options} {

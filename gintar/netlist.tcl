@@ -16,5 +16,5 @@ proc gintar::write_subckt {name ports title body} {
 }
 
 proc gintar::um {value} {
-    return [format %.4gu $value]
+    return [format %.6gu $value]
 }

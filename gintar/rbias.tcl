@@ -87,8 +87,14 @@ proc gintar::rbias_body {options} {
         }
         if {$bends eq ""} {
             set bends 0
+            # A wide body whose first fold would leave segments under 1 um
+            # stays straight past the fold length.
             while {[gintar::rbias_mean $ohm $w $bends] > $auto_segment} {
-                incr bends [expr {$bends == 0 ? 2 : 1}]
+                set next [expr {$bends == 0 ? 2 : $bends + 1}]
+                if {[gintar::rbias_mean $ohm $w $next] < [gintar::rbias_min_mean $w $next]} {
+                    break
+                }
+                set bends $next
             }
         }
         set mean [gintar::rbias_mean $ohm $w $bends]

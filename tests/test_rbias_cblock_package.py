@@ -7,9 +7,9 @@ RBIAS = os.path.join(ROOT, "tests", "cases", "rbias_options.tcl")
 CBLOCK = os.path.join(ROOT, "tests", "cases", "cblock_options.tcl")
 
 RBIAS_GROUPS = {"refused": 29, "accepted": 10, "user_line": 1, "schematic": 10, "ports": 3,
-                "port_class": 1}
-CBLOCK_GROUPS = {"refused": 14, "accepted": 4, "area_message": 1, "schematic": 5, "ports": 2,
-                 "port_class": 1}
+                "port_class": 1, "wide_fold": 2}
+CBLOCK_GROUPS = {"refused": 14, "accepted": 4, "area_message": 1, "schematic": 6, "ports": 2,
+                 "port_class": 1, "top_metal": 12}
 
 CASE = re.compile(r"(not ok|ok) (\w+)\.(\w+)")
 
@@ -71,6 +71,10 @@ def test_rbias_port_class(work):
     check_group(RBIAS, work, "port_class", RBIAS_GROUPS["port_class"])
 
 
+def test_rbias_wide_fold(work):
+    check_group(RBIAS, work, "wide_fold", RBIAS_GROUPS["wide_fold"])
+
+
 # CBLOCK
 def test_cblock_case_count(work):
     check_totals(CBLOCK, work, CBLOCK_GROUPS)
@@ -98,6 +102,10 @@ def test_cblock_ports(work):
 
 def test_cblock_port_class(work):
     check_group(CBLOCK, work, "port_class", CBLOCK_GROUPS["port_class"])
+
+
+def test_cblock_top_metal(work):
+    check_group(CBLOCK, work, "top_metal", CBLOCK_GROUPS["top_metal"])
 
 
 # MISSING OUTPUT

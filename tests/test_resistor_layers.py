@@ -112,6 +112,19 @@ def test_body_without_extblock_fails(work):
     assert_faults(check(work, cases.Case(missing=("EXTBlock",))), "no EXTBlock")
 
 
+def test_body_without_salblock_fails(work):
+    assert_faults(check(work, cases.Case(missing=("SalBlock",))), "no SalBlock")
+
+
+def test_body_without_resistor_marker_fails(work):
+    assert_faults(check(work, cases.Case(missing=("RES",))), "no RES")
+
+
+def test_salblock_one_step_short_fails(work):
+    result = check(work, cases.Case(shifts={"SalBlock": (0.0, cases.GRID)}))
+    assert_faults(result, "SalBlock leaves part of it bare")
+
+
 # ENCLOSURE, RHI.C AND RHI.E
 def test_nsd_one_step_short_on_the_left_fails(work):
     result = check(work, cases.Case(shifts={"nSD": (cases.GRID, 0.0)}))
@@ -187,6 +200,18 @@ def test_body_one_step_into_nbulay_fails(work):
     nbulay = (1.0 - cases.GRID, -2.0, 6.0, 7.0)
     result = check(work, cases.Case(extra=((cases.NBULAY, nbulay),)))
     assert_faults(result, "nBuLay")
+
+
+# The spiral's inductor marker is one of the layers the kit's LVS deck drops resistors under
+def test_body_one_step_under_inductor_marker_fails(work):
+    marker = (-3.0, 5.0 - cases.GRID, 4.0, 9.0)
+    result = check(work, cases.Case(extra=(((27, 0), marker),)))
+    assert_faults(result, "lies over IND")
+
+
+def test_body_one_step_off_inductor_marker_passes(work):
+    marker = (-3.0, 5.0 + cases.GRID, 4.0, 9.0)
+    assert_pass(check(work, cases.Case(extra=(((27, 0), marker),))))
 
 
 def test_body_one_step_off_nbulay_passes(work):

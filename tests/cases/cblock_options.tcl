@@ -81,6 +81,12 @@ check schematic.defaults {
     expect_in title [lindex [netlist_lines plain] 0] "151.6 fF"
 }
 
+# Sizes of five digits used to print as 75u
+check schematic.five_digits {
+    gintar::cblock five_digits -w 74.995 -l 1.145
+    expect_equal "device lines" [devices five_digits] [list "XC1 top bottom cap_cmim w=74.995u l=1.145u"]
+}
+
 check schematic.missing_netlist {
     if {![catch {netlist_lines no_such_cell}]} {
         error "a netlist that was never written was read"
@@ -106,4 +112,20 @@ check port_class.inout {
     gintar::cblock labels_class -w 10
     expect_equal "class of top" [lindex [port_entry labels_class top] 2] bidirectional
     expect_equal "class of bottom" [lindex [port_entry labels_class bottom] 2] bidirectional
+}
+
+# TOPMETAL1 WIDTH
+# A widening of half a grid step used to round inward on both sides and
+# leave TopMetal1 at 1.635 um on these plates (TM1.a is 1.64 um)
+foreach side {1.14 1.145 1.165 1.205 1.335 1.375 1.415 1.455 1.545 1.585 1.625 1.64} {
+    check top_metal.side_[string map {. _} $side] [string map [list SIDE $side] {
+        set grow [gintar::cblock_widening SIDE]
+        set width [expr {[gintar::to_grid [expr {SIDE + $grow}]] - [gintar::to_grid [expr {-$grow}]]}]
+        if {$width < 1.64 - 1e-9} {
+            error "TopMetal1 over a SIDE um plate is $width um wide"
+        }
+        if {$width > 1.645 + 1e-9 && SIDE < 1.64} {
+            error "TopMetal1 over a SIDE um plate is $width um wide, more than one grid step over TM1.a"
+        }
+    }]
 }

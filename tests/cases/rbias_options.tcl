@@ -219,3 +219,18 @@ check port_class.inout {
     expect_equal "class of a" [lindex [port_entry labels_class a] 2] bidirectional
     expect_equal "class of b" [lindex [port_entry labels_class b] 2] bidirectional
 }
+
+# WIDE BODY FOLDING
+# At -w 10 a first fold would leave segments under 1 um between 5.51 and
+# 6.28 kohm, so such a body is drawn straight past the 40 um fold length
+check wide_fold.straight {
+    gintar::rbias wide_straight -w 10 -kohm 6
+    set line [device wide_straight]
+    expect_equal "bends" [field $line b] ""
+    expect_equal "length" [field $line l] 43.65u
+}
+
+check wide_fold.folded {
+    gintar::rbias wide_folded -w 10 -kohm 6.3
+    expect_equal "bends" [field [device wide_folded] b] 2
+}

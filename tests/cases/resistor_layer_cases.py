@@ -17,7 +17,10 @@ NSD = (7, 0)
 PSD = (14, 0)
 EXTBLOCK = (111, 0)
 NBULAY = (32, 0)
+SALBLOCK = (28, 0)
+RES = (128, 0)
 IMPLANTS = {"nSD": NSD, "pSD": PSD, "EXTBlock": EXTBLOCK}
+MARKERS = {"SalBlock": SALBLOCK, "RES": RES}      # drawn over each body's outline, no margin
 
 BODY = (0.0, 0.0, 1.0, 5.0)
 
@@ -60,7 +63,7 @@ class Case:
         return boxes
 
     def shapes(self):
-        layers = {key: [] for key in (GATPOLY, NSD, PSD, EXTBLOCK, NBULAY)}
+        layers = {key: [] for key in (GATPOLY, NSD, PSD, EXTBLOCK, NBULAY, SALBLOCK, RES)}
         for rects in self.bodies:
             layers[GATPOLY] += rects
         for name, key in IMPLANTS.items():
@@ -70,8 +73,14 @@ class Case:
             for left, bottom, right, top in self.placed_bodies():
                 layers[key].append((left - self.margin + dx, bottom - self.margin + dy,
                                     right + self.margin + dx, top + self.margin + dy))
+        for name, key in MARKERS.items():
+            if name in self.missing:
+                continue
+            dx, dy = self.shifts.get(name, (0.0, 0.0))
+            for left, bottom, right, top in self.placed_bodies():
+                layers[key].append((left + dx, bottom + dy, right + dx, top + dy))
         for key, rect in self.extra:
-            layers[key].append(rect)
+            layers.setdefault(key, []).append(rect)
         return layers
 
     def write(self, work):

@@ -86,7 +86,7 @@ Exactly one of -kohm and -l must be given. The value of a body of b bends and me
 
 R = 1360 ohm x ((b + 1) l + (2 / 1.85 x (w - 0.04) + 0.18) b) / (w - 0.08) + 2 x 80 ohm um / w
 
-The model narrows the body by 0.08 um. The process specification (section 2.9) gives a line width delta of 0.04 um, so its hand value is 4 % lower for a 1 um body and 9 % lower at 0.5 um. With -kohm and no -bends, the body is folded until no segment is longer than 40 um. The accepted range at width w runs from a straight 0.5 um body to 2,000 kohm or 40 bends of 40 um, whichever is less (0.899 to 2,000 kohm at 1 um, 0.0845 to 285 kohm at 10 um), and a value outside it is refused with the range. With -bends given, the range is that of segments from 1 to 200 um.
+The model narrows the body by 0.08 um. The process specification (section 2.9) gives a line width delta of 0.04 um, so its hand value is 4 % lower for a 1 um body and 9 % lower at 0.5 um. With -kohm and no -bends, the body is folded until no segment is longer than 40 um, except that a wide body whose first fold would leave segments under 1 um stays straight. The accepted range at width w runs from a straight 0.5 um body to 2,000 kohm or 40 bends of 40 um, whichever is less (0.899 to 2,000 kohm at 1 um, 0.0845 to 285 kohm at 10 um), and a value outside it is refused with the range. With -bends given, the range is that of segments from 1 to 200 um.
 
 Segments are 0.18 um apart, which is the spacing the kit's formula assumes, so signoff extracts the bent body with the segment length that the schematic gives. The two end segments are drawn w + 0.4 um longer so that each head clears the neighbouring bend by 0.4 um (Sal.c plus Sal.d), and the schematic's l is the mean. One bend would put both heads side by side 0.18 um apart, so -bends 1 is refused. Each contact lies exactly 0.2 um from the body (Rhi.d). The schematic ties the resistor's substrate terminal to node 0, as the extraction does. Left floating, the kit model's dependence on the body voltage moved rbias_line by 17 % in a schematic simulation.
 
@@ -99,7 +99,7 @@ One cap_cmim: a MIM plate over Metal5, which encloses it by 0.6 um (MIM.c), with
 | -w | plate width, um | 10 | 1.14 to 75 |
 | -l | plate length, um | 10 | 1.14 to 75 |
 
-The plate area must lie between 1.30 and 5,625 um2 (MIM.f, MIM.g). TopMetal1 is widened to 1.64 um (TM1.a) around a smaller plate. The value asked for is 1.5 fF/um2 x w x l + 0.04 fF/um x 2 (w + l) (process specification, section 2.12).
+The plate area must lie between 1.30 and 5,625 um2 (MIM.f, MIM.g). TopMetal1 is widened to 1.64 um (TM1.a) around a smaller plate. The Metal5 strip around the plate is 0.6 um wide, too narrow for a Via4 that must stay 0.81 um from the plate (MIM.i in the kit's Magic rules), so a block wires the bottom plate out on Metal5. The value asked for is 1.5 fF/um2 x w x l + 0.04 fF/um x 2 (w + l) (process specification, section 2.12).
 
 | port | layer |
 |---|---|
@@ -180,12 +180,12 @@ The check does not cover these points:
 
 Magic's GDS of an rhigh body lacks nSD and EXTBlock, which `flow/gds_layers.py` adds. Without nSD the body is rppd in silicon (about 260 instead of 1,360 ohm per square), while DRC still passes. `checks/resistor_layers.py` reads every drawn cell's .mag view (subcells included), its schematic and its final GDS, and reports a fault when
 
-- nSD, pSD or EXTBlock encloses an rhigh body by less than 0.18 um (Rhi.c, Rhi.e), or is missing,
-- a body lies over nBuLay, where the kit's LVS deck drops the resistor,
-- the number of bodies differs from the number of rhigh resistors in the schematic (through its subcircuits, times m), or
-- an extracted netlist given with `--extracted` holds another number of rhigh devices for that cell than the cell has bodies.
+- nSD, pSD or EXTBlock encloses an rhigh body by less than 0.18 um (Rhi.c, Rhi.e), or SalBlock or the resistor marker RES (128/0) leaves part of it bare,
+- a body lies under a layer for which the kit's KLayout LVS deck drops a poly resistor: Activ, Activ:mask, PWell:block, nSD:block, nBuLay, ThickGateOx, TRANS, EmWind, EmWiHV, Recog:diode, Recog:esd, IND, IND:pin or Substrate,
+- the number of bodies differs from the number of rhigh resistors in the schematic (through its subcircuits, included files and .lib sections, times m), or
+- an extracted netlist given with `--extracted` holds another number of rhigh devices (X cards, or R cards as the kit's deck writes them) for that cell than the cell has bodies.
 
-`make resistor-layers` runs it on every GDS in build/gds and exits with 1 on a fault. In `signoff run` it is the command bench layers, which prints the number of faults as `layers.faults`, and the project row resistor_layers holds that at zero. The bench also passes signoff's extracted netlist of rbias_line, so the rhigh devices read back from the final GDS are counted too. The check exits with 2 when a file is missing or unreadable, a schematic lacks the cell's subcircuit, or a subcell is arrayed. It does not read nBuLay that the process derives from wide NWell, only the drawn layer.
+Bodies that meet only at a corner count as two, as Magic extracts them. `make resistor-layers` runs the check on every GDS in build/gds and exits with 1 on a fault. In `signoff run` it is the command bench layers, which prints the number of faults as `layers.faults`, and the project row resistor_layers holds that at zero. The bench also passes signoff's extracted netlist of rbias_line, so the rhigh devices read back from the final GDS are counted too. The check exits with 2 when a file is missing or unreadable, a schematic lacks the cell's subcircuit, a subcell is arrayed or a body has a slanted edge. It reads the drawn nBuLay only, not the nBuLay that the process derives from wide NWell.
 
 ## Sign-off configurations
 
