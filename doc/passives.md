@@ -33,7 +33,7 @@ The bench drives each top plate with 1 V AC at 5.5 GHz over vdd of bias and read
 | cblock_dc | 51.59 x 51.59 | 4000.6 | 4004.7 | 0.10 % | 4405.5 | 10.12 % | 3604.6 | 9.90 % | 2786.8 |
 | cin | 40 x 40 | 2406.4 | 2409.6 | 0.13 % | 2650.6 | 10.15 % | 2169.1 | 9.86 % | 1697.4 |
 | cblock_bypass | 25.77 x 25.77 | 1000.3 | 1002.3 | 0.20 % | 1102.3 | 10.20 % | 902.49 | 9.78 % | 727.4 |
-| cblock_min | 1.14 x 1.145 | 2.141 | 2.280 | 6.51 % | 2.477 | 15.69 % | 2.084 | 2.66 % | 5.487 |
+| cblock_min | 1.14 x 1.145 | 2.141 | 2.280 | 6.52 % | 2.477 | 15.70 % | 2.084 | 2.65 % | 5.487 |
 | cblock_max | 75 x 75 | 8449.5 | 8455.5 | 0.07 % | 9302.7 | 10.10 % | 7609.9 | 9.94 % | 5806.4 |
 
 The stretch row cblock_error (at most 15 %) judges cblock_dc and is met, with 10.12 % at ss_hot. The kit scales the area capacitance by 1.1 at wcs and 0.9 at bcs, and the temperature coefficient (3.6 ppm/K) adds little. The extracted wiring between the plates adds about 3 fF to cin but 0.14 fF to the smallest plate, which is 6.5 % of its value, so cblock_min is outside 15 % at ss_hot. Plates below about 10 um should not be used where the value matters.
