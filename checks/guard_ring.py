@@ -335,6 +335,50 @@ def read_layout(path):
     return layout
 
 
+def netlist_wells(path):
+    """Isolated p-wells of an extracted netlist: the bulk nets of its sg13_hv_nmos devices.
+
+    Wiring resistors split a net into nodes, so nodes joined by a plain R card
+    count as one net.
+    """
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise InputError(f"{path}: not a readable netlist ({problem})") from None
+    cards = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise InputError(f"{path}: continuation with nothing to continue")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    parent = {}
+
+    def root(name):
+        while parent.setdefault(name, name) != name:
+            name = parent[name]
+        return name
+
+    bulks = []
+    for card in cards:
+        words = card.split()
+        if words[0][0].lower() == "r" and len(words) >= 4:
+            parent[root(words[1])] = root(words[2])
+        elif words[0][0].lower() == "x" and "sg13_hv_nmos" in words:
+            nodes = words[1:words.index("sg13_hv_nmos")]
+            if len(nodes) != 4:
+                raise InputError(f"{path}: unreadable sg13_hv_nmos card '{card}'")
+            bulks.append(nodes[3])
+    if not bulks:
+        raise InputError(f"{path}: the netlist holds no sg13_hv_nmos")
+    return len({root(name) for name in bulks})
+
+
 def plural(count, word):
     return f"{count} {word}{'' if count == 1 else 's'}"
 
@@ -344,11 +388,15 @@ def main(argv):
                                      description="Guard rings and buried layer of isolated sg13_hv_nmos devices.")
     parser.add_argument("gds")
     parser.add_argument("cells", nargs="+", metavar="cell")
+    parser.add_argument("--figure", action="store_true",
+                        help="print the findings and devices as figures and leave with 0 when the check ran")
+    parser.add_argument("--extracted", help="extracted netlist whose isolated p-wells must equal the devices found")
     args = parser.parse_args(argv)
 
     try:
         layout = read_layout(args.gds)
         reports = [check_cell(layout, name) for name in args.cells]
+        wells = netlist_wells(args.extracted) if args.extracted else None
     except InputError as problem:
         print(f"guard_ring: error: {problem}", file=sys.stderr)
         print("guard_ring: FAIL, the check could not run")
@@ -361,6 +409,7 @@ def main(argv):
         return 2
 
     failures = 0
+    devices = 0
     for report, count in reports:
         for line in report.lines + report.failures:
             print(line)
@@ -368,6 +417,15 @@ def main(argv):
         print(f"guard_ring: {report.cell_name} {verdict} ({plural(count, 'device')}, "
               f"{plural(len(report.failures), 'finding')})")
         failures += len(report.failures)
+        devices += count
+    if wells is not None and wells != devices:
+        print(f"guard_ring: {plural(devices, 'device')} in {args.gds}, {plural(wells, 'isolated p-well')} "
+              f"of sg13_hv_nmos in {args.extracted}")
+        failures += 1
+    if args.figure:
+        print(f"findings = {failures}")
+        print(f"devices = {devices}")
+        return 0
     if failures:
         print(f"guard_ring: FAIL, {plural(failures, 'finding')}")
         return 1

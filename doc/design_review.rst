@@ -26,17 +26,17 @@ First review
      - Planted fault "line bias resistor shorted" with a normal driver. The centre tap then sees only the output resistance of the ctl_b buffer. A 2 um pmos adds 0.06 dB and a 10 um one adds 0.35 dB, against about 1.4 dB of margin to the 2.5 dB insertion loss row, so the fault is not caught. Sizing the driver up only to catch the fault was ruled out.
      - major
      - A MIM inside the switch holds the ctl_b node at RF ground beside the bias resistor, which keeps the impedance and noise of the driver off the line. With the resistor shorted the MIM lands on the centre tap and the loss rises to about 6 dB. With the resistor intact the loss is unchanged.
-     - Planted fault on spec:insertion_loss, run on the driver and the switch together. Not built, gintar:review:2 (fault row gintar:fault:rbias_short).
+     - Planted fault on spec:insertion_loss, run on the driver and the switch together. The faults rbias_short (layout alone, caught by lvs) and rbias_short_both (layout and schematic writer) of signoff/spst.toml are caught, the second at every corner with 28.74 to 29.29 dB of loss, with ctl and ctl_b from sources. Through the driver it is not built, gintar:review:2.
    * - 3
      - Centre tap opened inside the spiral cell. Magic extracts an inductor only as a whole device cell and ignores the inductor marker of the kit when it reads GDS. An open drawn inside the spiral cell is then invisible to LVS and to make pex, and the nets a, m and c merge when read from GDS. The capacitance of the spiral is not extracted either.
      - major
      - The spiral cell ends at the winding midpoint. The centre tap lead to M2 and the bias resistor is drawn in the assembly, where the fault opens it. Blocks are extracted from the .mag views with the spiral as a device subcell. The R and C of the spiral come from a Magic extraction of its metal alone and enter the lumped model as parameters (the architecture, section Spiral model).
-     - make pex shows inductor3 on three distinct nets with capacitance on each, and the planted fault on lvs. make pex now writes each spiral as inductor3 from a Magic probe of the cell as a device cell, fails when it comes out on fewer than three nets, and puts Magic's capacitance of the winding on a, ct and b (README, Spirals). The lead is drawn by the switch, whose fault on lvs is not built, gintar:review:3 (fault row gintar:fault:centre_tap_open).
+     - make pex shows inductor3 on three distinct nets with capacitance on each, and the planted fault on lvs. make pex now writes each spiral as inductor3 from a Magic probe of the cell as a device cell, fails when it comes out on fewer than three nets, and puts Magic's capacitance of the winding on a, ct and b (README, Spirals). The lead is drawn by gintar::spst, and make pex of the switch puts the spiral back as inductor3 on the nets a, c and b of the top cell (README, The switch). The fault centre_tap_open (a 4 um opening in the lead, layout only) is caught by lvs in the faults check of signoff/spst.toml.
    * - 4
      - Isolation at ss_hot. Ron of a 300 um device rises from 4.66 ohm (tt) to 7.26 ohm (2.97 V, 125 C), and isolation falls from 38.5 to 32.0 dB before extraction. Strap resistance of 0.5 and 1 ohm per device brings it to 31.0 and 30.2 dB against the 30 dB row.
      - major
      - Devices are sized for isolation at ss_hot with an extraction allowance of 1 ohm per device, aiming at 35 dB there.
-     - sparams at ss_hot on the extracted netlist. The sizing study sized for it: 35.72 dB at ss_hot on the schematic with the drawn spiral's model, 1 ohm and 49.7 pH per device and the well junctions (make sizing). The extracted switch is not built, gintar:review:4.
+     - sparams at ss_hot on the extracted netlist. The drawn switch gives 38.31 dB at ss_hot on make pex's netlist, with the 0.15 nH lead that the sizing study now chooses (38.53 dB on the schematic). With the lead at 33 pH the same netlist gave 34.68 dB (doc/spst_layout.md).
    * - 5
      - CI time. A settled 400 ns transient at 5.8 GHz takes 14 to 25 s with merged devices and 203 s with 90 separate fingers. Six power points at 7 corners then take 14 to 142 minutes before anything else runs, against a 60 minute limit on a machine that may have only 2 cores.
      - major
@@ -51,7 +51,7 @@ First review
      - Return loss with the example spiral. Three turns, 160 um across and 8 um wide, give 1.73 to 1.91 nH by the current sheet expression, where the first sizing assumed about 1.1 to 1.4 nH. S11 is then -9.1 to -10.0 dB at tt and ff_cold with a Q of 10.
      - minor
      - The spiral is sized from the inductance that the sizing study requires. L, k and area are treated as one budget.
-     - sparams at ff_cold with the spiral model as drawn. The sizing study chooses among drawable spirals with the model: 2 turns, 250 um, 12 um, 20 um space (1.263 nH whole), with return loss of -25.5 dB or better at every corner on the schematic (make sizing). The drawn switch is not built, gintar:review:7.
+     - sparams at ff_cold with the spiral model as drawn. The sizing study chooses among drawable spirals with the model: 2 turns, 250 um, 12 um, 20 um space (1.263 nH whole), with return loss of -25.4 dB or better at every corner on the schematic (make sizing). On make pex's netlist of the drawn switch the worst return loss is -11.38 dB (S11) and -11.27 dB (S22) at ff_cold, against the -10 dB rows. The extra capacitance of the line nodes to the substrate accounts for most of the difference (doc/spst_layout.md).
    * - 8
      - Driver static current. In the pass state the off devices leak up to 89 nA (ff_hot) into ctl_b through rbias, and this would be counted in the supply current of the driver.
      - minor
@@ -61,7 +61,7 @@ First review
      - Halved-width fault. Halving only the middle device gives 31.1 dB at ss_hot, which passes.
      - minor
      - The fault halves the width shared by all three devices (22.7 dB with the first sizing). The corner at which each fault is caught is recorded below.
-     - Planted fault on spec:isolation. On the schematic of the sizing study the shared width halved falls below 30 dB at ss_hot (26.74 dB), ff_hot (28.14 dB) and fs_hot (27.86 dB) (make sizing). The fault entry is not built, gintar:review:9 (fault row gintar:fault:halved_width).
+     - Planted fault on spec:isolation. On the schematic of the sizing study the shared width halved falls below 30 dB at ss_hot (26.74 dB), ff_hot (28.14 dB) and fs_hot (27.86 dB) (make sizing). The fault halved_width of signoff/spst.toml (device_fingers 44 to 22 in designs/spst.sizes) is caught on make pex's netlist at ss_hot (27.10 dB), ff_hot (28.61 dB) and fs_hot (28.30 dB).
    * - 10
      - Line bias gain. With floating gates, biasing the line cost loss (0.314 dB against 0.270 dB with the line at 0 V), so the reported gain can be negative.
      - minor
@@ -97,13 +97,13 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - blocker (a device above breakdown)
      - Bias the line near vdd/2 in the pass state, for example with a rhigh divider from ctl_b. Make the peak Vds and Vgd at 12 dBm, compared with the rating of the kit, a failing project check.
      - The switch is not built. The case holds for the plan: the one-device run above gives 4.80 V at 12 dBm, above the 3.63 V supply, and 6.01 V at 18 dBm, above the 5.2 V breakdown.
-     - The divider of the sizing study (a = 0.45) keeps every pass-state peak at or below 2.91 V (make sizing). The block state exceeds 3.3 V, gintar:sizing:block_stress. The off_stress row is not built, gintar:review2:1.
+     - The divider of the sizing study (a = 0.50, 520 and 520 kohm) keeps every pass-state peak at or below 3.09 V (make sizing). The block state exceeds 3.3 V, gintar:sizing:block_stress. The off_stress row is not built, gintar:review2:1.
    * - 2
      - Isolation is signed off without the resistance and inductance of the straps and ground. A shared coplanar ground of 30 pH between M1 and M3 (about 1.1 ohm at 5.85 GHz) alone limits isolation to about 29 dB, below the 30 dB row.
      - major
      - Put the strap and ground resistance and the partial inductances of the drawn ground, the straps and the centre tap lead into the netlist that the spec rows simulate. Give M1 and M3 separate ground returns.
      - The switch is not built. The shunt primitive is already signed off with wire resistance extracted (parasitics "rc"). This covers the straps of the device itself but not the ground of the switch.
-     - The sizing study carries 1 ohm and 49.7 pH in a separate return per device (make sizing). The drawn ground is not built, gintar:review2:2.
+     - The sizing study carries 1 ohm and 49.7 pH in a separate return per device (make sizing). gintar::spst splits the coplanar ground between M2 and M3 down to a bridge at the bottom edge, so M1 and M2 return to the ground of rf_in and M3 to that of rf_out, and the switch is signed off on make pex's netlist with the extracted ground resistance (38.31 dB at ss_hot). The partial inductance of the drawn ground is not in that netlist, which signoff's rule on inductors forbids (finding 11).
    * - 3
      - The junctions of the isolation well (p-well to buried layer and buried layer to substrate) are in no simulated netlist, so the p-well floats only in simulation. A well of about 1,500 um2 at a few tenths of fF/um2 gives hundreds of fF, which is about 100 ohm at 5.5 GHz against the 10 kohm feed.
      - major
@@ -115,7 +115,7 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - major
      - A project check on the final GDS of the switch that every rhigh body in the .mag has its full layer set, and that their count equals the count in the netlist. A planted missing-nSD fault.
      - checks/resistor_layers.py reads every drawn cell's .mag view, schematic and final GDS. It fails when nSD, pSD or EXTBlock encloses a body by less than 0.18 um or SalBlock or the RES marker leaves part of it bare, when a body lies under nBuLay or another layer for which the kit's LVS deck drops poly resistors, when the body count differs from the schematic's rhigh count, and when the extracted netlist of the bench's cell holds another number of rhigh devices. It runs inside `signoff run` as the layers bench, whose figure the project row resistor_layers holds at zero.
-     - signoff run of signoff/primitives.toml: row resistor_layers at 0 on all 17 cells, and the fault rhigh_nsd_missing (nSD left off the body of rb) caught. tests/test_resistor_layers.py and tests/test_resistor_layers_probe.py. On the switch's GDS it waits for the switch, gintar:review:14.
+     - signoff run of signoff/primitives.toml: row resistor_layers at 0 on all 17 cells, and the fault rhigh_nsd_missing (nSD left off the body of rb) caught. tests/test_resistor_layers.py and tests/test_resistor_layers_probe.py. On the switch's GDS it runs inside signoff run signoff/spst.toml (row resistor_layers, 0 faults on 11 bodies).
    * - 5
      - The series resistance in the spiral model has no temperature coefficient and no worst-case metal corner (wcs). Aluminium gains about 0.39 %/K, so a Q of 13 at 27 C becomes about 9.5 to 11 at ss_hot. The bench would still print 13 and spiral_q (min 12, stretch) would pass. Insertion loss at the hot corners would come out 0.1 to 0.3 dB too good.
      - major
@@ -141,27 +141,27 @@ After the second review the plan changed: the line follows ctl_b through a divid
      - make pex was to add the partial inductances of the ground straps and the centre tap lead as inductors. signoff accepts only kit devices, resistors and capacitors in a project's own extracted netlist, so every row of the switch would have ended as an error from the first build with the spiral.
      - blocker
      - make pex adds no inductor. The lead inductance becomes an instance parameter of the spiral model. The strap inductance stays in the sizing study, where 50 pH per shunt raised isolation (30.8 to 32.4 dB at 5.15 GHz in an ideal network), so leaving it out of the signed-off netlist errs on the safe side for isolation. The study checks return loss with it in place.
-     - The sizing study (doc/sizing.md, make sizing) carries 1 ohm and 49.7 pH in each device's own ground return, and return loss stays at -25.5 dB or better at every corner with them. The lead enters the study as the lead parameter of the spiral model, 22.5 pH. The lead drawn in the switch and the switch signed off on make pex's netlist are not built, gintar:review:11.
+     - The sizing study (doc/sizing.md, make sizing) carries 1 ohm and 49.7 pH in each device's own ground return, and return loss stays at -25.5 dB or better at every corner with them. The lead enters the study as the lead parameter of the spiral model, and the study now chooses it (0.15 nH). gintar::spst draws the lead to that value, make pex measures it from the drawn Metal5 (150.00 pH), and the switch is signed off on make pex's netlist, which holds no inductor element.
    * - 12
      - Planted fault "rbias shorted" with ``build = "make gds pex"``. The re-extracted netlist joins ctl_b to the centre tap, signoff's comparison with the schematic fails, and the insertion loss row ends as an error, which the faults check does not count as a catch. The opened centre tap and a layout-only halved width fail the same way.
      - major
      - Two ``[[fault]]`` entries for each such fault: a patch that damages the layout alone and must fail lvs, and a patch that makes the same change in the layout and in the schematic writer, so that the netlists match and the spec row must fail. The halved width patches designs/spst.sizes.
-     - The faults check of signoff/spst.toml. Not built, gintar:review:12. The study gives the isolation of both schematic faults at every corner (below).
+     - The faults check of signoff/spst.toml: centre_tap_open and rbias_short (layout alone) are caught by lvs, rbias_short_both by spec:insertion_loss and halved_width by spec:isolation. centre_tap_open_both is not caught by spec:isolation (31.23 dB at ss_hot) and is listed as spst:faults:centre_tap_open_both (below).
    * - 13
      - Line bias at a return loss of 10 dB. A line peak of 1.66 V at 12 dBm needs a ratio of at least 0.559 to keep the line above 0 V at 2.97 V, which gives 3.69 V across the device at 3.63 V. The drains swing more than the ports (1.18 times the incident wave at M1). In the block state the on devices hold 3.63 V on the gate while M1's drain carries 0.155 V of RF, so Vgd reaches about 3.79 V, which a pass-state row never sees.
      - major
      - The ratio is chosen from the peaks at the device nodes. Its lower bound is physical: the off device must not conduct and its drain junction must not be forward biased by more than 0.3 V, at ss_cold and ff_hot. off_stress covers both states at 12 dBm.
-     - Settled on the schematic by the divider scan of the sizing study (doc/sizing.md, make sizing). Ratios from 0.30 to 0.55 meet the 3.3 V rating and the lower bound, and a = 0.45 has the largest least margin (0.21 V, conduction at ff_hot). The block state exceeds 3.3 V at tt, ff_cold and sf_cold (up to 3.75 V Vgd), which no ratio changes, gintar:sizing:block_stress. The off_stress row on the extracted switch is not built, gintar:review:13.
+     - Settled on the schematic by the divider scan of the sizing study (doc/sizing.md, make sizing). Ratios from 0.30 to 0.55 meet the 3.3 V rating and the lower bound, and with the divider of 1040 kohm that holds divider_current, a = 0.50 has the largest least margin (0.200 V, conduction at ff_hot). The block state exceeds 3.3 V at tt, ff_cold and sf_cold (up to 3.75 V Vgd), which no ratio changes, gintar:sizing:block_stress. The off_stress row on the extracted switch is not built, gintar:review:13.
    * - 14
      - gintar_spst holds inductor3, so signoff runs the kit's KLayout LVS deck on its GDS. A GDS written by Magic from the .mag has no nSD or EXTBlock on rhigh, so rbias and rdown extract as plain poly and join ctl_b, the centre tap and vss. The deck also drops a poly resistor that lies over nBuLay.
      - minor
      - The spst configuration names the GDS after the KLayout layer step, the resistor layer check reads the same file, and every rhigh body stays off nBuLay.
-     - spst lvs and checks/resistor_layers.py on the spst GDS. The check runs on every primitive (see case 4 of the second review), and every rbias cell is drawn without nBuLay. The switch is not built, gintar:review:14.
+     - spst lvs and checks/resistor_layers.py on the spst GDS. signoff's lvs of gintar_spst runs the kit's deck on the GDS after the layer step and matches 21 devices and 6 ports, and the bench layers of signoff/spst.toml runs the check on the same GDS with make pex's netlist (0 faults). The divider resistors lie in the spiral's hole, off every buried layer and the marker.
    * - 15
      - Only the spiral metal followed temperature. A 1 ohm strap from Magic is 1.38 ohm at 125 C, and isolation at ss_hot read about 0.65 dB high in an ideal network (30.8 against 30.2 dB).
      - minor
      - make pex gives every extracted metal resistor the metal's temperature coefficient.
-     - make pex gives every extracted resistor the largest coefficient of the metals in the cell (3500 ppm/K in the shunt cells). tests/test_pex.py holds a 1 ohm Metal2 strap at 1.343 ohm at 125 C in ngspice against the hand value. In the sizing study the 1 ohm strap allowance carries the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), 1.36 ohm at 125 C. sparams of the switch at ss_hot on make pex's netlist come with the switch.
+     - make pex gives every extracted resistor the largest coefficient of the metals in the cell (3500 ppm/K in the shunt cells). tests/test_pex.py holds a 1 ohm Metal2 strap at 1.343 ohm at 125 C in ngspice against the hand value. In the sizing study the 1 ohm strap allowance carries the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), 1.36 ohm at 125 C. make pex of the switch gives every wiring resistor 3800 ppm/K (TopMetal2, the largest of its metals), and sparams at ss_hot on that netlist give 38.31 dB.
 
 Review of the gate level and the spiral's coupling
 --------------------------------------------------
@@ -181,7 +181,7 @@ The sizing study found the block state over the 3.3 V rating with ctl at vdd and
      - The sizes' spiral (3 turns, 122 um, 8 um wide, 2 um space) gives halves of about 0.35 nH with k near 0.57, not 0.45 nH with 0.3, because the two halves of a symmetric spiral interleave. Tight spirals of 2 to 4 turns give 0.56 to 0.66, so the user's ``gintar::spst top -stages 3 -k 0.3`` would be refused, and the current sheet expression has no k to pick with. With the drawn values isolation at ss_hot falls to 32.7 dB with ctl at vdd.
      - blocker
      - L and k come from a Greenhouse sum of the drawn segments, which make pex computes and gives to the model. The current sheet expression checks only the whole inductance. The geometries reach spaces of 40 um, and the sizing study chooses among drawable geometries and reports the range of k that can be drawn.
-     - sizing/greenhouse.py reads the segments back from the drawn GDS and sums them, and make pex writes lh and k from that sum (tests/test_greenhouse.py holds the sum to closed forms within 2 % and to the current sheet expression within 10 %, and flow/spiral_pex.py refuses a drawing that differs from gintar::spiral's or a sum more than 10 % off). The sizes' spiral of 3 turns and 122 um gives 0.348 nH halves with k 0.556, which confirms the finding. The study (make sizing) chose among the 3706 geometries of gintar/spiral_table.tsv: 44 fingers and 2 turns, 250 um, 12 um wide, 20 um space, with 0.4645 nH halves and k 0.360, 35.72 dB at ss_hot and 0.60 to 0.89 dB of loss over the corners on the schematic (doc/sizing.md). Within 3 % of that inductance k reaches 0.332 at the least, so k = 0.3 is not drawable there (gintar:spiral:k_range). The -k test of gintar::spst and sparams at ss_hot on the drawn switch come with the switch, gintar:review:16.
+     - sizing/greenhouse.py reads the segments back from the drawn GDS and sums them, and make pex writes lh and k from that sum (tests/test_greenhouse.py holds the sum to closed forms within 2 % and to the current sheet expression within 10 %, and flow/spiral_pex.py refuses a drawing that differs from gintar::spiral's or a sum more than 10 % off). The sizes' spiral of 3 turns and 122 um gives 0.348 nH halves with k 0.556, which confirms the finding. The study (make sizing) chose among the 3706 geometries of gintar/spiral_table.tsv: 44 fingers and 2 turns, 250 um, 12 um wide, 20 um space, with 0.4645 nH halves and k 0.360, 35.72 dB at ss_hot and 0.60 to 0.89 dB of loss over the corners on the schematic (doc/sizing.md). A space of 24 um was added to the table, whose 3857 geometries now reach k 0.302 within 3 % of that inductance (2 turns, 210 um, 4 um wide), and the least drawable k there is 0.263. ``gintar::spst top -stages 3 -k 0.3`` draws that spiral, and tests/test_spst_package.py holds its model k within 0.02 of 0.3. The drawn switch gives 38.31 dB at ss_hot on make pex's netlist. The user's -k 0.3 switch, run through the same signoff in a copy with the sizes' 0.15 nH lead, passes drc and lvs and gives 40.36 dB of isolation at ss_hot and -10.79 dB of return loss at worst, but 2.52 dB of loss at ss_hot against the 2.5 dB row, because its 4 um trace has 2.2 ohm per half. The package draws what the user asks, and only the sizes' switch is signed off.
    * - 17
      - A gate level one threshold below vdd: an hv nmos diode drops about 0.9 V at ss_hot (ctl 2.07 V), and isolation falls to 31.1 dB with the sizes and 29.0 dB with the drawn spiral.
      - major
@@ -533,7 +533,7 @@ gintar::rbias and gintar::cblock were drawn at 61 option values at the edges and
 Corners at which faults are caught
 ----------------------------------
 
-The faults of the architecture (section Planted faults) are listed below. The two guard ring faults and the missing nSD are caught by layout checks, which have no corner. The others are not built yet and keep their pending rows. The corner of each will be entered here once its fault is reported as caught.
+The faults of the architecture (section Planted faults) are listed below. The two guard ring faults and the missing nSD are caught by layout checks, which have no corner, and so are the layout-only entries that must fail lvs. The figures of the spec entries are those of make pex's netlist of the faulty switch.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -542,15 +542,21 @@ The faults of the architecture (section Planted faults) are listed below. The tw
    * - Fault
      - Must fail
      - Caught at
-   * - Width shared by all three shunt devices halved
+   * - Width shared by all three shunt devices halved (tests/faults/halved_width.patch, device_fingers 44 to 22)
      - spec:isolation
-     - not built, gintar:fault:halved_width. On the schematic of the sizing study it is caught at ss_hot, ff_hot and fs_hot.
-   * - Centre tap lead opened in the assembly
-     - lvs and spec:isolation
-     - not built, gintar:fault:centre_tap_open. On the schematic of the sizing study the middle device disconnected still gives 30.24 dB at ss_hot, so the isolation half would not be caught at any corner.
-   * - Line bias resistor shorted in the layout
-     - lvs and spec:insertion_loss
-     - not built, gintar:fault:rbias_short
+     - caught at ss_hot (27.10 dB), ff_hot (28.61 dB) and fs_hot (28.30 dB)
+   * - Centre tap lead opened in the assembly, layout only (tests/faults/centre_tap_open.patch, a 4 um opening halfway down the lead)
+     - lvs
+     - caught, no corner
+   * - The same opening, and M2's drain left off the centre tap in the schematic writer (tests/faults/centre_tap_open_both.patch)
+     - spec:isolation
+     - not caught at any corner. It comes closest at ss_hot with 31.23 dB (32.34 dB at fs_hot, 32.69 dB at ff_hot), listed as spst:faults:centre_tap_open_both
+   * - Line bias resistor shorted in the layout (tests/faults/rbias_short.patch, a Metal1 link across both heads of rbias)
+     - lvs
+     - caught, no corner
+   * - The same link, and rbias a wire in the schematic writer (tests/faults/rbias_short_both.patch)
+     - spec:insertion_loss
+     - caught at every corner, 28.74 to 29.29 dB against 2.5 dB
    * - p+ ring of a shunt opened (tests/faults/pring_open.patch, a 0.3 um slot in the top side)
      - guard ring check
      - caught on every shunt cell, rule pring.closed (faults check of signoff/primitives.toml)

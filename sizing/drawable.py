@@ -202,13 +202,13 @@ def k_range(rows, half_nh, tolerance=HALF_TOLERANCE):
 
 
 def at_coupling(rows, half_nh, k, half_tolerance=HALF_TOLERANCE, k_tolerance=K_TOLERANCE):
-    """The smallest row within tolerance of both the half inductance and k."""
+    """The row of least loss within tolerance of both the half inductance and k."""
     found = [spiral for spiral in near_half(rows, half_nh, half_tolerance) if abs(spiral.k - k) <= k_tolerance]
     if not found:
         closest = nearest(rows, half_nh, k, half_tolerance, k_tolerance)
         raise DrawableError(f"no drawable spiral within {half_tolerance:.0%} of {half_nh:g} nH and "
                             f"{k_tolerance:g} of k = {k:g}; the nearest is {closest.label()}")
-    return min(found, key=smaller)
+    return min(found, key=lighter)
 
 
 def nearest(rows, half_nh, k, half_tolerance=HALF_TOLERANCE, k_tolerance=K_TOLERANCE):

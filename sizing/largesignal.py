@@ -30,7 +30,8 @@ POWERS_DBM = (0.0, 12.0, 16.0, 19.0, 21.0, 23.0, 25.0, 27.0)
 RATING_V = 3.3        # HV-iNMOS, SG13G2 Process Specification Rev. 1.2, section 2.6
 FORWARD_LIMIT_V = 0.3
 THRESHOLD_DRAIN_V = 0.05
-DIVIDER_KOHM = 800.0
+DIVIDER_KOHM = 1040.0
+DIVIDER_LIMIT_UA = 5.0  # project row divider_current, pass state without RF
 LOWER_CORNERS = ("ss_cold", "ff_hot")
 RATIOS = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
 WORKERS = 2
@@ -672,6 +673,48 @@ def divider_range(rows, lower_corners=LOWER_CORNERS, rating_v=RATING_V, forward_
     return failures, passing, contiguous
 
 
+@dataclass
+class DividerCurrent:
+    corner: str
+    vdd: float
+    supply_ua: float                  # drawn from ctl_b
+    line_v: float
+
+
+def read_divider_current(output, corner_name, vdd):
+    """The ctl_b current and line voltage that one operating point printed."""
+    found = re.findall(r"^divider (\S+) (\S+)\s*$", output, re.M)
+    if len(found) != 1 or not all(NUMBER.match(word) for word in found[0]):
+        raise LargeSignalError(f"divider operating point at {corner_name} printed {found}")
+    current, line = (float(word) for word in found[0])
+    if not (math.isfinite(current) and math.isfinite(line)):
+        raise LargeSignalError(f"divider operating point at {corner_name} printed {found[0]}")
+    return DividerCurrent(corner_name, vdd, -current * 1e6, line)
+
+
+def divider_current(sizes, corner, folder, wells=None):
+    """Current from ctl_b in the pass state without RF, by an operating point
+    of the whole switch, so the off devices' leakage is counted too."""
+    corner = corner_of(corner)
+    bench = switch_bench(sizes, corner, "pass", wells)
+    lines = [f"divider current in the pass state at {corner.name}, no carrier", bench.body.rstrip(),
+             f"Rsource p1 0 {PORT_OHM:g}", f"Rload p2 0 {PORT_OHM:g}",
+             ".control", "op", "let supply = vctlb#branch", "let line = v(c)",
+             'echo "divider $&supply $&line"', ".endc", ".end"]
+    output = kit.run_deck("\n".join(lines) + "\n", os.path.join(folder, f"divider_current_{corner.name}"),
+                          "divider")
+    return read_divider_current(output, corner.name, corner.vdd)
+
+
+def divider_failures(currents, limit_ua=DIVIDER_LIMIT_UA):
+    """The corners over the limit, worst first, each with its reason."""
+    if not currents:
+        raise LargeSignalError("no divider current to judge")
+    over = sorted((result for result in currents if not result.supply_ua <= limit_ua),
+                  key=lambda result: -result.supply_ua)
+    return [f"{result.corner}: {result.supply_ua:.3f} uA above {limit_ua:g} uA" for result in over]
+
+
 def divider_scan(sizes, corners, ratios, folder, total_kohm=DIVIDER_KOHM, power_dbm=12.0, f0=5.8e9,
                  lower_corners=LOWER_CORNERS, window_ns=STRESS_WINDOW_NS, wells=None, workers=WORKERS):
     """Pass-state stress at every corner for each divider ratio, and the ratios that meet every limit."""
@@ -838,6 +881,17 @@ def print_scan(scan):
     else:
         note = "" if scan.contiguous else " (not contiguous: " + ", ".join(f"{r:g}" for r in scan.passing) + ")"
         print(f"ratios that meet every limit: {scan.low:g} to {scan.high:g}{note}")
+    print()
+
+
+def print_divider_currents(currents, over):
+    print(f"Current from ctl_b in the pass state without RF, operating point of the switch "
+          f"(limit {DIVIDER_LIMIT_UA:g} uA)")
+    print("| corner | vdd V | ctl_b uA | line V |")
+    print("|---|---|---|---|")
+    for result in currents:
+        print(f"| {result.corner} | {result.vdd:g} | {result.supply_ua:.3f} | {result.line_v:.4f} |")
+    print("every corner within the limit" if not over else "over the limit: " + "; ".join(over))
     print()
 
 

@@ -71,6 +71,17 @@ def divider_table(results):
                   "ff_hot lowest drain / margin / forward V", "least margin V", "result"], rows)
 
 
+def divider_current_table(results):
+    divider = results["divider"]
+    rows = []
+    for name in CORNERS:
+        result = divider["currents"][name]
+        rows.append([name, f"{result['vdd']:g}", f"{result['supply_ua']:.3f}", f"{result['line_v']:.4f}"])
+    over = "; ".join(divider["current_failures"]) or "none"
+    return (f"limit {divider['current_limit_ua']:g} uA without RF; over the limit: {over}\n\n"
+            + table(["corner", "vdd V", "ctl_b uA", "line V"], rows))
+
+
 def fault_table(results):
     rows = []
     for name in CORNERS:
@@ -114,6 +125,20 @@ def block_table(results):
                      f"{figures['ss_hot']['iso_db']['db']:.2f}"])
     return table(["DC block pF", "gate bypass pF", "IL tt dB", "IL ff_cold dB", "worst S11, S22 dB",
                   "isolation ss_hot dB"], rows)
+
+
+def lead_table(results):
+    lead = results["lead"]
+    rows = []
+    for row in lead["rows"]:
+        rows.append([f"{row['lead_nh']:.4f}", f"{row['iso_db_ss_hot']['db']:.2f}", f"{row['il_db_tt']['db']:.3f}"]
+                    + [f"{row[f'{port}_db_{corner}']['db']:.2f}" for corner in ("tt", "ff_cold")
+                       for port in ("s11", "s22")])
+    held = "held" if lead["met"] else "not held by any lead, best return loss taken"
+    return (f"least drawable {lead['least_length_um']:g} um, {lead['least_ph']:.2f} pH; return loss "
+            f"{lead['return_db']:g} dB {held}; chosen {lead['chosen_nh']:.4f} nH\n\n"
+            + table(["lead nH", "isolation ss_hot dB", "IL tt dB", "S11 tt dB", "S22 tt dB", "S11 ff_cold dB",
+                     "S22 ff_cold dB"], rows))
 
 
 def geometry(spiral):
@@ -189,7 +214,9 @@ def render(results):
         "line": line_table(results),
         "spiral": spiral_table(results),
         "blocks": block_table(results),
+        "centre tap lead": lead_table(results),
         "divider": divider_table(results),
+        "divider current": divider_current_table(results),
         "corners": corner_table(results),
         "chosen / k compared": compared_table(results),
         "stress": stress_table(results),

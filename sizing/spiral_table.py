@@ -12,7 +12,9 @@ COMMAND = "build/venv/bin/python -m sizing.spiral_table"
 # GRID
 TURNS = (2, 3, 4)
 WIDTHS_UM = (4, 6, 8, 10, 12)
-SPACES_UM = (2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 35, 40)
+# 24 um holds 2 turns of 4 um at 210 um (0.471 nH, k 0.302), the only grid
+# point near the switch's 0.4645 nH per half that reaches k = 0.3 within 0.02
+SPACES_UM = (2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 24, 25, 30, 35, 40)
 OD_STEP_UM = 10
 LARGEST_OD_UM = 400
 CROSSCHECK = 0.10       # largest distance of the whole inductance from the current sheet expression

@@ -1,6 +1,7 @@
 """The sizing study: ideal sweeps, kit-device choice, and the figures of the choice."""
 import argparse
 import json
+import math
 import os
 import time
 
@@ -22,20 +23,31 @@ FIXED = {
     "ctlb_bypass_pf": 2.0,
 }
 STRAP_LENGTH_UM = 50.0          # source bus to the coplanar ground, TopMetal1
-LEAD_LENGTH_UM = 45.0           # centre tap to M2, TopMetal2
+LEAD_LENGTH_UM = 45.0           # centre tap to M2, TopMetal2, while no spiral is chosen
 LEAD_WIDTH_UM = 10.0
-DIVIDER_KOHM = 800.0            # rbias + rdown, at least 730 kohm for 5 uA at 3.63 V
+# rbias + rdown. The bcs sheet and 125 C put rhigh some 40 % below nominal at
+# ff_hot, so 5 uA from ctl_b there needs about 1000 kohm, not the 730 kohm of
+# the nominal resistance at 3.63 V.
+DIVIDER_KOHM = 1040.0
 
 # CHOICE GRIDS
 FINGERS = list(range(36, 58, 2))
 BLOCKS_PF = [3.0, 4.0, 6.0]
 BYPASSES_PF = [1.0, 2.0, 4.0]
 RATIOS = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60]
+LEADS_NH = [0.05, 0.075, 0.10, 0.125, 0.15]
 WORKERS = 6                     # ngspice runs at once, one thread each
 ISOLATION_TARGET_DB = 35.0
 ISOLATION_MARGIN_DB = 0.5       # kept for mismatch and the drawn layout
 RETURN_TARGET_DB = -12.0
 COMPARED_K = 0.3                # the coupling of the first sizing, drawn as gintar::spst -k picks it
+
+# DRAWN LEAD
+# A straight Metal4 and Metal5 run from the centre tap on the inner turn. The
+# shortest crosses the winding and reaches M2 16 um past its outer edge.
+DRAWN_LEAD_WIDTH_UM = 10.9      # lead and the stack's margin on Metal5
+DRAWN_LEAD_THICKNESS_UM = partial.THICKNESS_UM["Metal4"] + partial.THICKNESS_UM["Metal5"]
+LEAD_DROP_UM = 16.0
 
 
 class StudyError(Exception):
@@ -122,6 +134,74 @@ def choose_blocks(values, wells, corners, folder):
     return (best["block_pf"], best["bypass_pf"]), met, rows
 
 
+def least_lead(turns, od_um, width_um, space_um):
+    """Length in um and partial self inductance in pH of the shortest lead that
+    reaches M2 from the centre tap of a spiral."""
+    try:
+        hole = od_um - 2 * turns * width_um - 2 * (turns - 1) * space_um
+        if not hole > 0:
+            raise partial.PartialError(f"the inner diameter is {hole:g} um")
+        length = (od_um - hole) / 2 + LEAD_DROP_UM
+        return length, partial.strap_ph(length, DRAWN_LEAD_WIDTH_UM, DRAWN_LEAD_THICKNESS_UM)
+    except (TypeError, partial.PartialError) as problem:
+        raise StudyError(f"no lead for the spiral {turns}, {od_um}, {width_um}, {space_um}: {problem}") from problem
+
+
+def lead_grid(least_ph, leads_nh=LEADS_NH):
+    """The least lead, rounded up to 0.1 pH so that it is never drawn shorter,
+    and every lead of the grid above it, in nH."""
+    if not (isinstance(least_ph, (int, float)) and math.isfinite(least_ph) and least_ph > 0):
+        raise StudyError(f"least lead {least_ph!r} pH is not a positive inductance")
+    least_nh = math.ceil(round(least_ph * 10, 6)) / 1e4
+    return [least_nh] + [lead for lead in sorted(leads_nh) if lead > least_nh]
+
+
+LEAD_FIGURES = ("iso_db_ss_hot", "il_db_tt", "il_db_ff_cold", "s11_db_tt", "s22_db_tt", "s11_db_ff_cold",
+                "s22_db_ff_cold")
+
+
+def worst_return_db(row):
+    return max(row[f"{port}_db_{corner}"].db for port in ("s11", "s22") for corner in ("tt", "ff_cold"))
+
+
+def lead_row(lead_nh, table):
+    row = {"lead_nh": lead_nh}
+    for name in LEAD_FIGURES:
+        figure_name, corner = name.split("_db_")
+        row[name] = table[corner][f"{figure_name}_db"]
+    return row
+
+
+def choose_lead(rows, return_db=RETURN_TARGET_DB):
+    """The lead of greatest isolation at ss_hot among those that hold the return
+    loss at tt and ff_cold, and True, or the lead of best return loss and False
+    when none holds it. Ties go to the shorter lead, and an empty scan raises."""
+    if not rows:
+        raise StudyError("no centre tap lead was scanned")
+    for row in rows:
+        missing = [name for name in ("lead_nh", *LEAD_FIGURES) if name not in row]
+        if missing:
+            raise StudyError(f"lead row {row.get('lead_nh')!r} lacks {', '.join(missing)}")
+        values = [row["lead_nh"]] + [getattr(row[name], "db", None) for name in LEAD_FIGURES]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values) \
+                or row["lead_nh"] <= 0:
+            raise StudyError(f"lead row {row['lead_nh']!r} holds a figure that is not a number")
+    holding = [row for row in rows if worst_return_db(row) <= return_db]
+    if holding:
+        return max(holding, key=lambda row: (row["iso_db_ss_hot"].db, -row["lead_nh"])), True
+    return min(rows, key=lambda row: (worst_return_db(row), row["lead_nh"])), False
+
+
+def scan_leads(values, leads, wells, corners, folder):
+    rows = []
+    for lead in leads:
+        table = smallsignal.corner_table(dict(values, lead_nh=lead),
+                                         [corners["tt"], corners["ff_cold"], corners["ss_hot"]],
+                                         os.path.join(folder, f"lead{lead * 1e3:g}ph"), wells=wells)
+        rows.append(lead_row(lead, table))
+    return rows
+
+
 def compared_spiral(table, half_nh, coupling=COMPARED_K):
     """The geometry gintar::spst -k would draw at this inductance, or the
     nearest one with the reason it would be refused."""
@@ -167,7 +247,7 @@ def plain(result):
     return result
 
 
-def heading(met):
+def heading(met, lead_met=True):
     lines = ["Sizes of gintar_spst, read by the Tcl package (gintar::read_sizes) and by sizing/.",
              "Generated by make sizing (sizing/study.py); edit the study, not this file."]
     if met:
@@ -178,6 +258,11 @@ def heading(met):
         lines.append(f"No drawable spiral reaches {ISOLATION_TARGET_DB:g} + {ISOLATION_MARGIN_DB:g} dB isolation "
                      f"at ss_hot; chosen at the most isolation with {RETURN_TARGET_DB:g} dB return loss at tt "
                      "and ff_cold.")
+    if lead_met:
+        lines.append(f"Centre tap lead of most isolation at ss_hot with {RETURN_TARGET_DB:g} dB return loss.")
+    else:
+        lines.append(f"No centre tap lead holds {RETURN_TARGET_DB:g} dB return loss; the lead of best return "
+                     "loss is taken.")
     return "\n".join(lines)
 
 
@@ -216,6 +301,9 @@ def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
     fingers = int(chosen["fingers"])
     spiral = drawable.find(drawn, chosen["turns"], chosen["od_um"], chosen["width_um"], chosen["space_um"])
     values = base_sizes(fingers, spiral)
+    least_length_um, least_ph = least_lead(spiral.turns, spiral.od_um, spiral.width_um, spiral.space_um)
+    leads = lead_grid(least_ph)
+    values["lead_nh"] = leads[0]
     geometry, wells = wells_by_fingers[fingers]
     if not line_met:
         log(f"no finger count and spiral reaches {ISOLATION_TARGET_DB + ISOLATION_MARGIN_DB:g} dB at ss_hot; "
@@ -239,6 +327,21 @@ def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
                                     for name, figs in table.items()}} for b, g, table in block_rows]
     results["blocks_met"] = blocks_met
 
+    log(f"centre tap lead from {least_length_um:g} um ({leads[0] * 1e3:g} pH) up")
+    lead_rows = scan_leads(values, leads, wells, corners, os.path.join(folder, "lead"))
+    chosen_lead, lead_met = choose_lead(lead_rows)
+    values["lead_nh"] = chosen_lead["lead_nh"]
+    for row in lead_rows:
+        log(f"lead {row['lead_nh'] * 1e3:6.1f} pH: isolation {row['iso_db_ss_hot'].db:.2f} dB at ss_hot, "
+            f"IL {row['il_db_tt'].db:.3f} dB at tt, worst return {worst_return_db(row):.2f} dB")
+    if not lead_met:
+        log(f"no lead holds {RETURN_TARGET_DB:g} dB return loss at tt and ff_cold; taking the best return loss, "
+            f"{worst_return_db(chosen_lead):.2f} dB with {values['lead_nh'] * 1e3:g} pH")
+    results["lead"] = {"least_length_um": round(least_length_um, 4), "least_ph": round(least_ph, 4),
+                       "return_db": RETURN_TARGET_DB, "chosen_nh": values["lead_nh"], "met": lead_met,
+                       "rows": [{key: (figure(value) if hasattr(value, "db") else value)
+                                 for key, value in row.items()} for row in lead_rows]}
+
     log("line bias divider")
     scan = largesignal.divider_scan(values, list(corners.values()), RATIOS, os.path.join(folder, "divider"),
                                     total_kohm=DIVIDER_KOHM, wells=wells, workers=WORKERS)
@@ -251,8 +354,17 @@ def run(folder=RUNS, sizes_path=SIZES, doc=DOC, quick=False):
                           "failures": {str(key): value for key, value in scan.failures.items()},
                           "rows": plain(scan.rows)}
 
+    log("divider current without RF")
+    jobs = [(values, corner, os.path.join(folder, "divider_current"), wells) for corner in corners.values()]
+    currents = largesignal.in_parallel(largesignal.divider_current, jobs, WORKERS)
+    over = largesignal.divider_failures(currents)
+    largesignal.print_divider_currents(currents, over)
+    results["divider"]["currents"] = {result.corner: plain(result) for result in currents}
+    results["divider"]["current_limit_ua"] = largesignal.DIVIDER_LIMIT_UA
+    results["divider"]["current_failures"] = over
+
     ordered = {name: values[name] for name in ORDER}
-    sizes.write(sizes_path, ordered, heading(line_met and blocks_met))
+    sizes.write(sizes_path, ordered, heading(line_met and blocks_met, lead_met))
     log(f"sizes written to {sizes_path}")
 
     log("figures of the choice")

@@ -126,10 +126,12 @@ def test_k_range_ends_in_either_order(work):
 
 
 def test_pick_at_k_within_three_percent_and_two_hundredths(work):
-    rows = [spiral(0.4, 0.305, od_um=210), spiral(0.41, 0.285, od_um=190), spiral(0.4, 0.57, od_um=120),
-            spiral(0.4125, 0.3, od_um=100), spiral(0.4, 0.3201, od_um=90)]
+    rows = [spiral(0.4, 0.305, od_um=210, rdc=0.8), spiral(0.41, 0.285, od_um=190, rdc=0.9),
+            spiral(0.4, 0.57, od_um=120, rdc=0.5), spiral(0.4125, 0.3, od_um=100, rdc=0.7),
+            spiral(0.4, 0.3201, od_um=90, rdc=0.6), spiral(0.4, 0.31, od_um=180, rdc=0.8)]
     for order in (rows, rows[::-1]):
-        assert drawable.at_coupling(order, 0.4, 0.3).od_um == 190.0
+        # 0.7 ohm at 100 um is just outside 3 %; of the two at 0.8 ohm the smaller wins
+        assert drawable.at_coupling(order, 0.4, 0.3).od_um == 180.0
 
 
 def test_pick_at_k_refused_when_none_and_names_the_nearest(work):

@@ -2,7 +2,7 @@
 
 Gintar is a Tcl package for Magic that draws parameterised 3.3 V RF primitives on IHP SG13G2, and the blocks built from them: a reflective SPST shunt switch for the 5 GHz band and its 1.2 V to 3.3 V control driver. Every layout is drawn by the package with Magic's paint, box and label commands. No kit generator is called and no kit cell is copied. Each primitive writes its schematic subcircuit from the option values by code that never reads the drawn geometry, so a drawing fault shows up in LVS.
 
-Today the package draws the isolated shunt device, the rhigh bias resistor, the MIM capacitor and the symmetric spiral. The level shifter and both blocks are still open, and `signoff/pending` lists every part of the specification that is not built or not met.
+Today the package draws the isolated shunt device, the rhigh bias resistor, the MIM capacitor, the symmetric spiral and the switch assembled from them (gintar::spst). The level shifter is still open, and `signoff/pending` lists every part of the specification that is not built or not met.
 
 ## Quick start
 
@@ -130,20 +130,47 @@ The IND marker covers the winding alone, from the outer edge of the outer turn t
 
 The schematic also carries the model values (lh, k, rdc, cs, rsub) of a geometry found in gintar/spiral_table.tsv, the table of drawable geometries that sizing/spiral_table.py generates from the Greenhouse sum. Another geometry gets only the kit's parameters, and its model values come from make pex.
 
+### gintar::spst
+
+The 3-stage hybrid distributed shunt switch, drawn from the package's own primitives as subcells. Sizes come from a size file (designs/spst.sizes by default, written by make sizing), and any size can be given as an option of the same name, for example `-device_fingers 40` or `-rbias_kohm 600`. designs/spst.tcl draws gintar_spst with the sizes as they are.
+
+| option | meaning | default |
+|---|---|---|
+| -stages | stages of the network | 3, the only count drawn, because the hybrid network has one centre tap |
+| -k | coupling of the spiral's halves | the sizes' spiral |
+| -sizes | size file | designs/spst.sizes |
+| -NAME | any size of the file (device, spiral, lead, capacitors, resistors) | the file's value |
+
+`-k` picks the spiral from gintar/spiral_table.tsv (gintar::spiral_for_k): among the geometries whose half inductance lies within 3 % of the sizes' spiral_half_nh and whose k lies within 0.02 of the one asked, the one of least DC resistance wins, then the smallest. A k that no geometry reaches is refused with the range the table reaches. `gintar::spst top -stages 3 -k 0.3` draws 2 turns of 4 um at 24 um space, 210 um across (k 0.302, 0.471 nH per half). The spiral of the sizes and every spiral that -k picks must be in the table, because the schematic takes its model values from there.
+
+| pin | layer | place |
+|---|---|---|
+| rf_in, rf_out | TopMetal2 | left and right ends of the line |
+| ctl | Metal2 | left end of the gate feed bus |
+| ctl_b | Metal4 | bottom end of the line bias feed |
+| vdd | Metal3 | left end of the isolation-well feed bus |
+| vss | TopMetal2 | the coplanar ground |
+
+The spiral sits above the three devices. a and b leave the winding on TopMetal1 and rise to short TopMetal2 node lines over the drain buses of M1 and M3. The centre tap lead drops from the spiral's ct stub to Metal5 inside the hole, where no marker lies, and runs straight down under the winding on Metal4 and Metal5 to M2's drain bus. Its length is set so that the bar formula that make pex applies to it gives the sizes' lead_nh, so M2 hangs below M1 and M3 by as much as the lead asks. The DC blocks sit at both ends of the line, their TopMetal1 plates on the ports.
+
+Each device's source bus rises through a via stack into the coplanar ground on TopMetal2. The ground below the devices is split between M2 and M3 down to a bridge at the bottom, so M1 and M2 return to the ground of rf_in and M3 to that of rf_out, and no strap carries both. Upper grounds above each port join the lower one on TopMetal1 under the port line. The ground is holed on a 14 um lattice (Slt.c.TM2), clear of every TopVia2, and leaves a window over M2 and its lead. The gate feed (rhigh) and the 1 pF gate bypass hang below each device, and the p-well and isolation-well feeds beside it. rbias and rdown lie inside the spiral's hole, off the marker and off every buried layer, with both heads next to the lead, and their vss and ctl_b ends leave the hole on Metal4. The ctl_b bypass sits below the buses. Every p-well and isolation well is labelled in the top cell (pw1 to pw3, nw1 to nw3), and so are the line nodes a, b and c, so that make pex finds them.
+
+The schematic is written from the sizes by code that never reads the drawing: three sg13_hv_nmos of the sizes' fingers, the inductor3 with the model values of the spiral's table row and the sizes' lead, the divider, the DC blocks and bypasses as cap_cmim with their top plate first, and the rhigh feeds. The divider resistors fold an odd number of times, in layout and schematic alike, so that both heads lie at the bottom.
+
 ## Layout
 
 | path | holds |
 |---|---|
 | gintar/ | the package: pkgIndex.tcl, option parsing, geometry, schematic writer, size file reader, one file per primitive |
-| designs/ | design scripts (primitives.tcl draws the primitive variants) and spst.sizes, the switch sizes that make sizing writes |
+| designs/ | design scripts (primitives.tcl draws the primitive variants, spst.tcl the switch) and spst.sizes, the switch sizes that make sizing writes |
 | sizing/ | the sizing study in Python (`make sizing`), and devices.csv, the device table it generates |
-| flow/ | Magic batch runner, the KLayout layer step, make pex (pex.py, spiral_pex.py), the spiral LEF writer, set-up and stage timing |
+| flow/ | Magic batch runner, the KLayout layer step, make pex (pex.py, spiral_pex.py, spst_pex.py), the spiral LEF writer, set-up and stage timing |
 | models/ | spiral.lib, the lumped model of the spiral as the kit's inductor3, and the fit of its skin-effect ladder |
 | benches/ | ngspice decks and their post-processing |
 | signoff/ | configurations, the locked limits copied unchanged, pending |
 | checks/ | the project's own layout checks (guard_ring.py, resistor_layers.py) |
 | build/pex/ | the project's own extracted netlists, written by make pex (not committed) |
-| doc/ | design_review.rst, sizing.md and the study's plots, shunt_layout.md, passives.md |
+| doc/ | design_review.rst, sizing.md and the study's plots, shunt_layout.md, passives.md, spiral_model.md, spst_layout.md with the switch's picture (`make layout-image`) |
 | tests/ | own tests for pytest with their set-up in conftest.py, inputs in tests/cases, planted faults in tests/faults, listed misses in tests/misses |
 
 Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. `flow/gds_layers.py` adds both from the resistor bodies of each cell's .mag view, grown by 0.18 um. For a cell whose .mag view draws the inductor marker, it also adds what the kit's LVS deck looks for: an IND pin (27/2) on each port label a, b and ct, the names LA, LB and LC (27/25) where the pins cross into the marker, and the text inductor3 (63/0) inside the marker. Magic's LEF writer follows connectivity, and the winding joins all three ports in metal, so `flow/spiral_lef.py` writes the LEF of a spiral with one pin for each port and the rest of its metal as obstruction.
@@ -180,13 +207,26 @@ The kit has no inductor model, and Magic extracts an inductor only as a device c
 
 make pex stops with a message, and leaves no netlist, when the instance comes out on fewer than three nets or on other names, when a port label is missing or given twice, when Magic's netlists are not what the steps expect, and when the Greenhouse sum can't be computed. doc/spiral_model.md gives the model and its constants. No field solver is installed, so every figure of the spiral is an estimate of this lumped model.
 
+### The switch
+
+gintar_spst holds the spiral, so it too is signed off on the project's own netlist, and signoff runs the kit's KLayout LVS deck on its GDS after the layer step, which marks the spiral subcell as the kit's deck expects. `make pex` writes build/pex/gintar_spst.spice with `flow/spst_pex.py`:
+
+- The spiral subcell gets its own run of flow/spiral_pex.py (probe, drawing check, Greenhouse sum, capacitance), from the switch's GDS and the subcell's schematic. Its w, s, d and nr_r must equal those of the switch's schematic.
+- Magic extracts the switch with wire resistance from copies of the .mag views, in which the spiral subcell is replaced by its ports-only abstract. A first pass reads which top-cell labels share a net, and one label of each net is made a port of the copy, so that the resistance network keeps a node there. Magic's extresist crashes on two ports of one net, which a short in the layout can make.
+- Magic gives every rhigh body a node that only capacitors touch, which leaves ngspice's operating point singular. The kit's rhigh model carries the body's capacitance to its bulk pin, so the body's capacitance to the substrate is dropped, and its coupling to other nets goes half to each terminal.
+- The spiral goes back in as `XL1 a c b 0 inductor3` with the model values of its extraction and cs=0, on the nets of the top-cell labels a, c and b (on another net when a layout fault joins them). Its substrate pin sits on node 0, as in the schematic, because the substrate resistance would merge the substrate into vss when signoff reduces the wiring. The spiral's capacitance to substrate goes on a, c and b as explicit capacitors through its shares of the substrate resistance to vss.
+- The lead's inductance is the bar formula (sizing/partial.py) of the one Metal5 piece that leaves the ct pad, its bounding box giving length and width, with Metal4 and Metal5 together as its thickness.
+- `flow/pex.py` then adds the junctions of the three isolation wells from their labels, the metal coefficient and the substrate resistance, as for the shunt cells.
+
+make pex stops with a message when the top cell lacks a port or line label, when the view uses no spiral or two, when a body node lies in no single resistor's subcell, when more or fewer than one Metal5 piece leaves the centre tap, and on any failure of the spiral's own steps. rhigh with bends comes out of Magic with its whole length and no b, about 2 % more than the kit's formula for the same body. `make pex-tests` (part of `make test`) compares the extracted switch's insertion loss and isolation at ss_hot from signoff's sparams bench with a second simulation of the same netlist by the sizing study's own AC path (tests/pex_crosscheck.py), within 0.2 dB.
+
 ## Sizing study
 
 `make sizing` runs the sizing study of the switch (`build/venv/bin/python -m sizing`), which doc/sizing.md describes with its figures. It characterises sg13_hv_nmos at three corners into sizing/devices.csv, redoes the stage-count and coupling sweeps of the E-band switch paper on ideal networks and compares each with an ngspice run of the same network, then chooses the device width, the spiral, the DC blocks, the gate bypass and the line bias divider on a schematic with kit devices. It writes designs/spst.sizes, which `gintar::read_sizes` and `sizing.sizes.read` read alike: one `name value` pair a line, where a value is a decimal number or a word that starts with a letter, and `#` starts a comment line. The study took about 12 minutes on 8 cores and is not part of `make test`. The own tests hold its measurement code, the ideal-network agreement within 0.1 dB and the size file readers. tests/slow_sizing_p1db.py compares P1dB at ff_hot from 25 ns and 1 us windows at all eight powers and takes about 15 minutes, so it runs by hand (on 2026-12-23 it gave 23.891 and 23.893 dBm).
 
 ## Guard ring check
 
-Extraction cannot see a missing guard ring or buried layer, so LVS passes a shunt device that has lost either. `checks/guard_ring.py` covers this. It reads a GDS and the names of the cells to check, flattens each cell, and finds every sg13_hv_nmos device as an n-type Activ island with a gate (Activ under GatPoly inside ThickGateOx, outside pSD). Each device must pass every rule below, and a cell without a device fails. `make checks` runs it on every shunt cell after `make gds`, and `make test` fails when it fails.
+Extraction cannot see a missing guard ring or buried layer, so LVS passes a shunt device that has lost either. `checks/guard_ring.py` covers this. It reads a GDS and the names of the cells to check, flattens each cell, and finds every sg13_hv_nmos device as an n-type Activ island with a gate (Activ under GatPoly inside ThickGateOx, outside pSD). Each device must pass every rule below, and a cell without a device fails. `make checks` runs it on every shunt cell and on gintar_spst after `make gds`, and `make test` fails when it fails. In `signoff run signoff/spst.toml` it is the command bench guard (`--figure --extracted`), which prints `guard.findings` and `guard.devices`. With `--extracted` the number of devices found must equal the number of isolated p-wells of sg13_hv_nmos in that netlist (bulk nets, with nodes joined by wiring resistors counted once), or the check adds a finding. The project rows guard_ring and guarded_devices hold the findings at zero and the devices at three.
 
 | rule | requires | limit |
 |---|---|---|
@@ -222,14 +262,14 @@ Magic's GDS of an rhigh body lacks nSD and EXTBlock, which `flow/gds_layers.py` 
 - the number of bodies differs from the number of rhigh resistors in the schematic (through its subcircuits, included files and .lib sections, times m), or
 - an extracted netlist given with `--extracted` holds another number of rhigh devices (X cards, or R cards as the kit's deck writes them) for that cell than the cell has bodies.
 
-Bodies that meet only at a corner count as two, as Magic extracts them. `make resistor-layers` runs the check on every GDS in build/gds and exits with 1 on a fault. In `signoff run` it is the command bench layers, which prints the number of faults as `layers.faults`, and the project row resistor_layers holds that at zero. The bench also passes signoff's extracted netlist of rbias_line, so the rhigh devices read back from the final GDS are counted too. The check exits with 2 when a file is missing or unreadable, a schematic lacks the cell's subcircuit, a subcell is arrayed or a body has a slanted edge. It reads the drawn nBuLay only, not the nBuLay that the process derives from wide NWell.
+Bodies that meet only at a corner count as two, as Magic extracts them. `make resistor-layers` runs the check on every GDS in build/gds (or on `LAYER_GDS`) and exits with 1 on a fault. signoff/spst.toml runs it on the switch's final GDS with its extracted netlist as the bench layers. In `signoff run` it is the command bench layers, which prints the number of faults as `layers.faults`, and the project row resistor_layers holds that at zero. The bench also passes signoff's extracted netlist of rbias_line, so the rhigh devices read back from the final GDS are counted too. The check exits with 2 when a file is missing or unreadable, a schematic lacks the cell's subcircuit, a subcell is arrayed or a body has a slanted edge. It reads the drawn nBuLay only, not the nBuLay that the process derives from wide NWell.
 
 ## Sign-off configurations
 
 | configuration | cells | state |
 |---|---|---|
 | signoff/primitives.toml | the shunt, bias resistor, capacitor and spiral variants below | drc, lvs, pex with wire resistance, lef, spec, faults (p+ ring opened, buried layer removed, nSD left off an rhigh body) |
-| signoff/spst.toml | gintar_spst, gintar_lshift | not drawn, every row open |
+| signoff/spst.toml | gintar_spst (drawn), gintar_lshift (not drawn) | drc, lvs with the kit's deck, pex, lef, the S-parameter rows at every corner and over 30 mismatch samples, core area, the project rows divider_current, guard_ring, guarded_devices and resistor_layers, faults (shared width halved, centre tap lead opened, line bias resistor shorted, two entries each for the last two); the p1db, switching, quiescent and linebias rows wait for their benches |
 
 The variants drawn by designs/primitives.tcl:
 
@@ -258,5 +298,7 @@ The variants drawn by designs/primitives.tcl:
 benches/shunt.sp measures shunt300. It prints Ron from the operating point at full gate drive, and Coff from the imaginary part of the drain admittance at 5.5 GHz with the gate at RF ground, the p-well floated through 10 kohm and the drain at vdd. The extracted netlist carries wire resistance (`parasitics = "rc"`), so the straps and buses are part of Ron.
 
 The shunt cells are signed off on make pex's netlist, the bias resistors and capacitors on signoff's own extraction, which has nothing that make pex would add. benches/rbias.sp puts vdd across every rbias variant and prints its DC resistance and its distance from the value asked for. benches/cblock.sp drives every cblock variant's top plate with 1 V AC at 5.5 GHz over vdd of bias and reads the current that leaves the bottom plate, so the plates' capacitance to the substrate is not counted. It prints the series capacitance and its distance from the plate's value. The stretch rows rbias_error and cblock_error judge rbias_line and cblock_dc, and every other variant's figures are printed beside them. doc/passives.md gives them per corner.
+
+benches/sparams.sp measures gintar_spst with 50 ohm ports, one instance in the pass state (ctl at 0 V, ctl_b at vdd) and one in the block state, both fed from sources until the driver exists. An AC sweep of 29 points from 5.15 to 5.85 GHz drives the input ports, and a second one drives the pass instance's output. benches/sparams_figures.py prints the worst over the band: il_db (largest -20 log|S21| in the pass state), iso_db (smallest in the block state), s11_db and s22_db (largest 20 log|S11| and |S22| in the pass state), the frequency of each, and divider_ua, the current that the pass instance draws from its ctl_b source at the operating point. It fails on a log with a missing, repeated, unparsed or out-of-range line, a sweep off its grid, or an ngspice error. doc/spst_layout.md gives the switch's figures per corner beside those of the schematic.
 
 The spirals are signed off on make pex's netlist. benches/spiral.sp measures spiral_sw and lc at 5.5 GHz: the inductance of the whole winding between its ends with the centre tap open, driven in antiphase (l_nh), the halves as a two-port on the grounded centre tap (lh_nh, k), Q and the resistance of the whole winding (q, r_ohm), and the DC resistance with vdd across it (r_dc_ohm). It runs the whole winding again at 27 and 125 C with the corner's metal (q_27, q_125). The figures of lc carry the prefix lc_. The stretch row spiral_q judges spiral_sw. doc/spiral_model.md gives the model and the figures per corner.
