@@ -26,7 +26,7 @@ First review
      - Planted fault "line bias resistor shorted" with a normal driver. The centre tap then sees only the output resistance of the ctl_b buffer. A 2 um pmos adds 0.06 dB and a 10 um one adds 0.35 dB, against about 1.4 dB of margin to the 2.5 dB insertion loss row, so the fault is not caught. Sizing the driver up only to catch the fault was ruled out.
      - major
      - A MIM inside the switch holds the ctl_b node at RF ground beside the bias resistor, which keeps the impedance and noise of the driver off the line. With the resistor shorted the MIM lands on the centre tap and the loss rises to about 6 dB. With the resistor intact the loss is unchanged.
-     - Planted fault on spec:insertion_loss, run on the driver and the switch together. The faults rbias_short (layout alone, caught by lvs) and rbias_short_both (layout and schematic writer) of signoff/spst.toml are caught, the second at every corner with 28.74 to 29.29 dB of loss, with ctl and ctl_b from sources. Through the driver it is not built, gintar:review:2.
+     - Planted fault on spec:insertion_loss, run on the driver and the switch together. The faults rbias_short (layout alone, caught by lvs) and rbias_short_both (layout and schematic writer) of signoff/spst.toml are caught, the second at every corner with 29.01 to 29.76 dB of loss, with ctl and ctl_b from sources. Through the driver it is not built, gintar:review:2.
    * - 3
      - Centre tap opened inside the spiral cell. Magic extracts an inductor only as a whole device cell and ignores the inductor marker of the kit when it reads GDS. An open drawn inside the spiral cell is then invisible to LVS and to make pex, and the nets a, m and c merge when read from GDS. The capacitance of the spiral is not extracted either.
      - major
@@ -36,7 +36,7 @@ First review
      - Isolation at ss_hot. Ron of a 300 um device rises from 4.66 ohm (tt) to 7.26 ohm (2.97 V, 125 C), and isolation falls from 38.5 to 32.0 dB before extraction. Strap resistance of 0.5 and 1 ohm per device brings it to 31.0 and 30.2 dB against the 30 dB row.
      - major
      - Devices are sized for isolation at ss_hot with an extraction allowance of 1 ohm per device, aiming at 35 dB there.
-     - sparams at ss_hot on the extracted netlist. The drawn switch gives 38.31 dB at ss_hot on make pex's netlist, with the 0.15 nH lead that the sizing study now chooses (38.53 dB on the schematic). With the lead at 33 pH the same netlist gave 34.68 dB (doc/spst_layout.md).
+     - sparams at ss_hot on the extracted netlist. The drawn switch gives 38.41 dB at ss_hot on make pex's netlist, with the 0.15 nH lead that the sizing study now chooses (38.53 dB on the schematic). With the lead at 34.3 pH the same netlist gives 35.88 dB (doc/spst_layout.md).
    * - 5
      - CI time. A settled 400 ns transient at 5.8 GHz takes 14 to 25 s with merged devices and 203 s with 90 separate fingers. Six power points at 7 corners then take 14 to 142 minutes before anything else runs, against a 60 minute limit on a machine that may have only 2 cores.
      - major
@@ -51,7 +51,7 @@ First review
      - Return loss with the example spiral. Three turns, 160 um across and 8 um wide, give 1.73 to 1.91 nH by the current sheet expression, where the first sizing assumed about 1.1 to 1.4 nH. S11 is then -9.1 to -10.0 dB at tt and ff_cold with a Q of 10.
      - minor
      - The spiral is sized from the inductance that the sizing study requires. L, k and area are treated as one budget.
-     - sparams at ff_cold with the spiral model as drawn. The sizing study chooses among drawable spirals with the model: 2 turns, 250 um, 12 um, 20 um space (1.263 nH whole), with return loss of -25.4 dB or better at every corner on the schematic (make sizing). On make pex's netlist of the drawn switch the worst return loss is -11.38 dB (S11) and -11.27 dB (S22) at ff_cold, against the -10 dB rows. The extra capacitance of the line nodes to the substrate accounts for most of the difference (doc/spst_layout.md).
+     - sparams at ff_cold with the spiral model as drawn. The sizing study chooses among drawable spirals with the model: 2 turns, 250 um, 12 um, 20 um space (1.263 nH whole), with return loss of -25.4 dB or better at every corner on the schematic (make sizing). On make pex's netlist of the drawn switch the worst return loss is -12.43 dB (S11 and S22) at ff_cold, against the -10 dB rows. The extra capacitance of the line nodes to the substrate accounts for most of the difference (doc/spst_layout.md).
    * - 8
      - Driver static current. In the pass state the off devices leak up to 89 nA (ff_hot) into ctl_b through rbias, and this would be counted in the supply current of the driver.
      - minor
@@ -61,7 +61,7 @@ First review
      - Halved-width fault. Halving only the middle device gives 31.1 dB at ss_hot, which passes.
      - minor
      - The fault halves the width shared by all three devices (22.7 dB with the first sizing). The corner at which each fault is caught is recorded below.
-     - Planted fault on spec:isolation. On the schematic of the sizing study the shared width halved falls below 30 dB at ss_hot (26.74 dB), ff_hot (28.14 dB) and fs_hot (27.86 dB) (make sizing). The fault halved_width of signoff/spst.toml (device_fingers 44 to 22 in designs/spst.sizes) is caught on make pex's netlist at ss_hot (27.10 dB), ff_hot (28.61 dB) and fs_hot (28.30 dB).
+     - Planted fault on spec:isolation. On the schematic of the sizing study the shared width halved falls below 30 dB at ss_hot (26.74 dB), ff_hot (28.14 dB) and fs_hot (27.86 dB) (make sizing). The fault halved_width of signoff/spst.toml (device_fingers 44 to 22 in designs/spst.sizes) is caught on make pex's netlist at ss_hot (26.63 dB), ff_hot (28.03 dB) and fs_hot (27.75 dB).
    * - 10
      - Line bias gain. With floating gates, biasing the line cost loss (0.314 dB against 0.270 dB with the line at 0 V), so the reported gain can be negative.
      - minor
@@ -103,7 +103,7 @@ The second review's figures are hand estimates from the plan and the SG13G2 proc
      - major
      - Put the strap and ground resistance and the partial inductances of the drawn ground, the straps and the centre tap lead into the netlist that the spec rows simulate. Give M1 and M3 separate ground returns.
      - The switch is not built. The shunt primitive is already signed off with wire resistance extracted (parasitics "rc"). This covers the straps of the device itself but not the ground of the switch.
-     - The sizing study carries 1 ohm and 49.7 pH in a separate return per device (make sizing). gintar::spst splits the coplanar ground between M2 and M3 down to a bridge at the bottom edge, so M1 and M2 return to the ground of rf_in and M3 to that of rf_out, and the switch is signed off on make pex's netlist with the extracted ground resistance (38.31 dB at ss_hot). The partial inductance of the drawn ground is not in that netlist, which signoff's rule on inductors forbids (finding 11).
+     - The sizing study carries 1 ohm and 49.7 pH in a separate return per device (make sizing). gintar::spst splits the coplanar ground between M2 and M3 down to a bridge at the bottom edge, so M1 and M2 return to the ground of rf_in and M3 to that of rf_out, and the switch is signed off on make pex's netlist with the extracted ground resistance (38.41 dB at ss_hot). The partial inductance of the drawn ground is not in that netlist, which signoff's rule on inductors forbids (finding 11).
    * - 3
      - The junctions of the isolation well (p-well to buried layer and buried layer to substrate) are in no simulated netlist, so the p-well floats only in simulation. A well of about 1,500 um2 at a few tenths of fF/um2 gives hundreds of fF, which is about 100 ohm at 5.5 GHz against the 10 kohm feed.
      - major
@@ -141,12 +141,12 @@ After the second review the plan changed: the line follows ctl_b through a divid
      - make pex was to add the partial inductances of the ground straps and the centre tap lead as inductors. signoff accepts only kit devices, resistors and capacitors in a project's own extracted netlist, so every row of the switch would have ended as an error from the first build with the spiral.
      - blocker
      - make pex adds no inductor. The lead inductance becomes an instance parameter of the spiral model. The strap inductance stays in the sizing study, where 50 pH per shunt raised isolation (30.8 to 32.4 dB at 5.15 GHz in an ideal network), so leaving it out of the signed-off netlist errs on the safe side for isolation. The study checks return loss with it in place.
-     - The sizing study (doc/sizing.md, make sizing) carries 1 ohm and 49.7 pH in each device's own ground return, and return loss stays at -25.5 dB or better at every corner with them. The lead enters the study as the lead parameter of the spiral model, and the study now chooses it (0.15 nH). gintar::spst draws the lead to that value, make pex measures it from the drawn Metal5 (150.00 pH), and the switch is signed off on make pex's netlist, which holds no inductor element.
+     - The sizing study (doc/sizing.md, make sizing) carries 1 ohm and 49.7 pH in each device's own ground return, and return loss stays at -25.5 dB or better at every corner with them. The lead enters the study as the lead parameter of the spiral model, and the study now chooses it (0.15 nH). gintar::spst draws the lead to that value, make pex measures it from the drawn Metal4 and Metal5 (150.00 pH), and the switch is signed off on make pex's netlist, which holds no inductor element.
    * - 12
      - Planted fault "rbias shorted" with ``build = "make gds pex"``. The re-extracted netlist joins ctl_b to the centre tap, signoff's comparison with the schematic fails, and the insertion loss row ends as an error, which the faults check does not count as a catch. The opened centre tap and a layout-only halved width fail the same way.
      - major
      - Two ``[[fault]]`` entries for each such fault: a patch that damages the layout alone and must fail lvs, and a patch that makes the same change in the layout and in the schematic writer, so that the netlists match and the spec row must fail. The halved width patches designs/spst.sizes.
-     - The faults check of signoff/spst.toml: centre_tap_open and rbias_short (layout alone) are caught by lvs, rbias_short_both by spec:insertion_loss and halved_width by spec:isolation. centre_tap_open_both is not caught by spec:isolation (31.23 dB at ss_hot) and is listed as spst:faults:centre_tap_open_both (below).
+     - The faults check of signoff/spst.toml: centre_tap_open and rbias_short (layout alone) are caught by lvs, rbias_short_both by spec:insertion_loss and halved_width by spec:isolation. centre_tap_open_both is not caught by spec:isolation (32.47 dB at ss_hot) and is listed as spst:faults:centre_tap_open_both (below).
    * - 13
      - Line bias at a return loss of 10 dB. A line peak of 1.66 V at 12 dBm needs a ratio of at least 0.559 to keep the line above 0 V at 2.97 V, which gives 3.69 V across the device at 3.63 V. The drains swing more than the ports (1.18 times the incident wave at M1). In the block state the on devices hold 3.63 V on the gate while M1's drain carries 0.155 V of RF, so Vgd reaches about 3.79 V, which a pass-state row never sees.
      - major
@@ -161,7 +161,7 @@ After the second review the plan changed: the line follows ctl_b through a divid
      - Only the spiral metal followed temperature. A 1 ohm strap from Magic is 1.38 ohm at 125 C, and isolation at ss_hot read about 0.65 dB high in an ideal network (30.8 against 30.2 dB).
      - minor
      - make pex gives every extracted metal resistor the metal's temperature coefficient.
-     - make pex gives every extracted resistor the largest coefficient of the metals in the cell (3500 ppm/K in the shunt cells). tests/test_pex.py holds a 1 ohm Metal2 strap at 1.343 ohm at 125 C in ngspice against the hand value. In the sizing study the 1 ohm strap allowance carries the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), 1.36 ohm at 125 C. make pex of the switch gives every wiring resistor 3800 ppm/K (TopMetal2, the largest of its metals), and sparams at ss_hot on that netlist give 38.31 dB.
+     - make pex gives every extracted resistor the largest coefficient of the metals in the cell (3500 ppm/K in the shunt cells). tests/test_pex.py holds a 1 ohm Metal2 strap at 1.343 ohm at 125 C in ngspice against the hand value. In the sizing study the 1 ohm strap allowance carries the TopMetal1 coefficient of 3700 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.13), 1.36 ohm at 125 C. make pex of the switch gives every wiring resistor 3800 ppm/K (TopMetal2, the largest of its metals), and sparams at ss_hot on that netlist give 38.41 dB.
 
 Review of the gate level and the spiral's coupling
 --------------------------------------------------
@@ -181,7 +181,7 @@ The sizing study found the block state over the 3.3 V rating with ctl at vdd and
      - The sizes' spiral (3 turns, 122 um, 8 um wide, 2 um space) gives halves of about 0.35 nH with k near 0.57, not 0.45 nH with 0.3, because the two halves of a symmetric spiral interleave. Tight spirals of 2 to 4 turns give 0.56 to 0.66, so the user's ``gintar::spst top -stages 3 -k 0.3`` would be refused, and the current sheet expression has no k to pick with. With the drawn values isolation at ss_hot falls to 32.7 dB with ctl at vdd.
      - blocker
      - L and k come from a Greenhouse sum of the drawn segments, which make pex computes and gives to the model. The current sheet expression checks only the whole inductance. The geometries reach spaces of 40 um, and the sizing study chooses among drawable geometries and reports the range of k that can be drawn.
-     - sizing/greenhouse.py reads the segments back from the drawn GDS and sums them, and make pex writes lh and k from that sum (tests/test_greenhouse.py holds the sum to closed forms within 2 % and to the current sheet expression within 10 %, and flow/spiral_pex.py refuses a drawing that differs from gintar::spiral's or a sum more than 10 % off). The sizes' spiral of 3 turns and 122 um gives 0.348 nH halves with k 0.556, which confirms the finding. The study (make sizing) chose among the 3706 geometries of gintar/spiral_table.tsv: 44 fingers and 2 turns, 250 um, 12 um wide, 20 um space, with 0.4645 nH halves and k 0.360, 35.72 dB at ss_hot and 0.60 to 0.89 dB of loss over the corners on the schematic (doc/sizing.md). A space of 24 um was added to the table, whose 3857 geometries now reach k 0.302 within 3 % of that inductance (2 turns, 210 um, 4 um wide), and the least drawable k there is 0.263. ``gintar::spst top -stages 3 -k 0.3`` draws that spiral, and tests/test_spst_package.py holds its model k within 0.02 of 0.3. The drawn switch gives 38.31 dB at ss_hot on make pex's netlist. The user's -k 0.3 switch, run through the same signoff in a copy with the sizes' 0.15 nH lead, passes drc and lvs and gives 40.36 dB of isolation at ss_hot and -10.79 dB of return loss at worst, but 2.52 dB of loss at ss_hot against the 2.5 dB row, because its 4 um trace has 2.2 ohm per half. The package draws what the user asks, and only the sizes' switch is signed off.
+     - sizing/greenhouse.py reads the segments back from the drawn GDS and sums them, and make pex writes lh and k from that sum (tests/test_greenhouse.py holds the sum to closed forms within 2 % and to the current sheet expression within 10 %, and flow/spiral_pex.py refuses a drawing that differs from gintar::spiral's or a sum more than 10 % off). The sizes' spiral of 3 turns and 122 um gives 0.348 nH halves with k 0.556, which confirms the finding. The study (make sizing) chose among the 3706 geometries of gintar/spiral_table.tsv: 44 fingers and 2 turns, 250 um, 12 um wide, 20 um space, with 0.4645 nH halves and k 0.360, 35.72 dB at ss_hot and 0.60 to 0.89 dB of loss over the corners on the schematic (doc/sizing.md). A space of 24 um was added to the table, whose 3857 geometries now reach k 0.302 within 3 % of that inductance (2 turns, 210 um, 4 um wide), and the least drawable k there is 0.263. ``gintar::spst top -stages 3 -k 0.3`` draws that spiral, and tests/test_spst_package.py holds its model k within 0.02 of 0.3. The drawn switch gives 38.41 dB at ss_hot on make pex's netlist. The user's -k 0.3 switch, run through the same signoff in a copy with the sizes' 0.15 nH lead, passes drc and lvs and gives 40.25 dB of isolation at ss_hot and -11.95 dB of return loss at worst, but 2.69 dB of loss at ss_hot (2.41 dB at fs_hot) against the 2.5 dB row, because its 4 um trace has 2.2 ohm per half. The package draws what the user asks, and only the sizes' switch is signed off.
    * - 17
      - A gate level one threshold below vdd: an hv nmos diode drops about 0.9 V at ss_hot (ctl 2.07 V), and isolation falls to 31.1 dB with the sizes and 29.0 dB with the drawn spiral.
      - major
@@ -544,19 +544,19 @@ The faults of the architecture (section Planted faults) are listed below. The tw
      - Caught at
    * - Width shared by all three shunt devices halved (tests/faults/halved_width.patch, device_fingers 44 to 22)
      - spec:isolation
-     - caught at ss_hot (27.10 dB), ff_hot (28.61 dB) and fs_hot (28.30 dB)
+     - caught at ss_hot (26.63 dB), ff_hot (28.03 dB) and fs_hot (27.75 dB)
    * - Centre tap lead opened in the assembly, layout only (tests/faults/centre_tap_open.patch, a 4 um opening halfway down the lead)
      - lvs
      - caught, no corner
    * - The same opening, and M2's drain left off the centre tap in the schematic writer (tests/faults/centre_tap_open_both.patch)
      - spec:isolation
-     - not caught at any corner. It comes closest at ss_hot with 31.23 dB (32.34 dB at fs_hot, 32.69 dB at ff_hot), listed as spst:faults:centre_tap_open_both
+     - not caught at any corner. It comes closest at ss_hot with 32.47 dB (33.67 dB at fs_hot, 34.06 dB at ff_hot), listed as spst:faults:centre_tap_open_both
    * - Line bias resistor shorted in the layout (tests/faults/rbias_short.patch, a Metal1 link across both heads of rbias)
      - lvs
      - caught, no corner
    * - The same link, and rbias a wire in the schematic writer (tests/faults/rbias_short_both.patch)
      - spec:insertion_loss
-     - caught at every corner, 28.74 to 29.29 dB against 2.5 dB
+     - caught at every corner, 29.01 to 29.76 dB against 2.5 dB
    * - p+ ring of a shunt opened (tests/faults/pring_open.patch, a 0.3 um slot in the top side)
      - guard ring check
      - caught on every shunt cell, rule pring.closed (faults check of signoff/primitives.toml)
@@ -666,3 +666,73 @@ The spiral work (gintar::spiral, the layer step, the LEF writer, make pex for sp
      - minor
      - The comparison allows 1e-9 um.
      - test_side_equal_to_its_need
+
+Probe of the switch
+-------------------
+
+The assembled switch (gintar::spst, make pex of the switch, the sparams bench, signoff/spst.toml and its faults) was probed by one reviewer who had no part in it, with the requirements, the plan and the code, on copies of the repository. Each case was worked through make gds, make pex and ``signoff sim`` or ``signoff run`` in a copy. The figures in the second column are the reviewer's. Every case has a test in tests/test_spst_probe.py, and a case not yet fixed is a listed miss in tests/misses.
+
+.. list-table:: Probe of the switch
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every source stack from Metal3 to TopMetal2 cut down to one TopVia2 left make pex's netlist unchanged (0.31 ohm from each device's source to vss). Counting the cuts gives 2.78 ohm per stack, and isolation at ss_hot would fall to 31.2 dB, or 28.6 dB with the 33 pH lead of the time, below the 30 dB row. Magic's hierarchical resistance extraction leaves out the vias that the top cell stacks on a subcell's metal.
+     - blocker
+     - make pex extracts a flattened copy of the switch, which keeps only the top cell's labels.
+     - test_thin_source_stacks_reach_the_netlist. The flat extraction raised the loss at ss_hot from 1.43 to 1.58 dB.
+   * - 2
+     - 88 of the 132 fingers, all of M2 and M3, had no drain and source areas in make pex's netlist, so the kit's model took its default junctions.
+     - major
+     - The flat extraction gives every finger its areas.
+     - test_every_finger_keeps_its_junction_areas. The worst return loss went from -11.27 to -12.43 dB.
+   * - 3
+     - A switch whose divider is open, or that drives current into ctl_b, passed the row divider_current (at most 5 uA), while an open divider leaves the line at vdd.
+     - major
+     - The project row has a floor of 1 uA. The least good value is 1.92 uA at ss_cold.
+     - test_open_divider_fails_the_divider_row, test_sourcing_switch_fails_the_divider_row
+   * - 4
+     - The lead was the bounding box of one Metal5 piece. A dead-end stub of Metal5 past the pad raised it from 33.3 to 55.8 pH and isolation at ss_hot by 0.8 dB, a neck to 2 um left it unchanged, and a lead on Metal4 alone for part of its run was counted short.
+     - major
+     - The lead is the piece of Metal4 and Metal5 through the centre tap's label, from its lowest point up as far as it stays as wide as at the label, at its narrowest section.
+     - test_dead_end_stub_leaves_the_lead_unchanged, test_necked_lead_is_not_taken_at_its_widest, test_lead_on_metal4_alone_is_counted_whole, test_plain_lead_is_the_bar_formula
+   * - 5
+     - The lead's return runs in the ground beside its window, and the bar formula ignores it. By estimate the loop is 70 to 111 pH against 150 pH, which would give 35.9 to 37.3 dB at ss_hot against 38.4 dB.
+     - major
+     - None yet. No field solver is installed, and the return's share of the current is not known without one. The isolation rows hold with the loop at its estimated least.
+     - test_lead_in_a_ground_window_counts_its_return, a listed miss
+   * - 6
+     - rhigh with bends comes out of Magic with its whole length and no b, 2.46 % above the kit's value for the drawn body (divider_ua 4.713 against 4.828 uA at ff_hot).
+     - minor
+     - None yet. Both lie inside the 5 uA row.
+     - test_divider_resistance_matches_the_folded_body, a listed miss
+   * - 7
+     - The switch has no substrate tie. make pex returns the substrate through 4409 ohm of spreading resistance. On the netlist before the flat extraction, a tie of 10 ohm cost 0.24 dB of loss and brought the return loss at ff_cold to -10.34 dB.
+     - major
+     - None yet. A tie ring needs its own layout and extraction study, and it would move the return loss close to the row.
+     - test_substrate_is_tied_beside_every_well, a listed miss
+   * - 8
+     - The hole of the spiral was open to metal fill on every metal, while the winding is closed to it.
+     - minor
+     - gintar::spiral paints the kit's fill block (160/0) over the hole.
+     - test_fill_is_kept_out_of_the_spiral_hole
+   * - 9
+     - The schematic puts inductor3's substrate pin and the rhigh bulks on node 0, while make pex puts them on the substrate and vss. This matters only where vss is not node 0.
+     - minor
+     - None. The kit's LVS deck finds the untied substrate as a net of its own, and a schematic on vss fails its match.
+     - test_schematic_returns_to_its_own_ground, a listed miss
+   * - 10
+     - The centre tap open is the mildest credible open. On the schematic an open drain of M1 gives 25.45 dB at ss_hot, and an open gate feed of M1 25.03 dB.
+     - minor
+     - None. The architecture plants the centre tap open, and it stays listed.
+     - spst:faults:centre_tap_open_both
+   * - 11
+     - The spiral extracted with its real winding and as the ports-only abstract couples 79.86 and 79.34 fF to vss, and its winding has 149.5 fF to the substrate against the schematic's 146.1 fF. Sound.
+     - none
+     - 
+     - test_winding_couples_little_to_the_assembly

@@ -21,6 +21,7 @@ SPIRAL_ENDS = {"a": "a", "ct": "c", "b": "b"}
 METAL5 = (67, 0)
 METAL4 = (50, 0)
 SUBSTRATE = "sub"
+COUPLING_LIMIT = 10e-15           # F, all the floating nodes together
 GROUND = "vss"
 
 
@@ -29,6 +30,20 @@ class SpstPexError(Exception):
 
 
 # MAGIC
+
+def flatten_script(cell):
+    # Magic's hierarchical resistance extraction leaves out the vias that the
+    # top cell stacks on a subcell's metal, and the junction areas of every
+    # instance but the first, so the switch is extracted flat. Only the top
+    # cell's labels are kept.
+    return "\n".join(["crashbackups stop", "drc off", "addpath [pwd]", f"load {cell}", "select top cell",
+                      f"flatten -dotoplabels {flat_name(cell)}", f"load {flat_name(cell)}",
+                      f"save {flat_name(cell)}"])
+
+
+def flat_name(cell):
+    return f"{cell}_flat"
+
 
 def labels_script(cell):
     return "\n".join(["crashbackups stop", "drc off", "addpath [pwd]", f"load {cell}", "select top cell",
@@ -117,11 +132,15 @@ def magic_netlist(cell, mag_dir, spiral, work):
     missing = [name for name in PORTS + LINE_NETS if name not in labels]
     if missing:
         raise SpstPexError(f"{cell} has no label {', '.join(missing)} in its top cell")
-    spiral_pex.run_magic(labels_script(cell), folder, "labels")
-    nets = label_nets(os.path.join(folder, f"{cell}.ext"), labels)
+    flat = flat_name(cell)
+    spiral_pex.run_magic(flatten_script(cell), folder, "flatten")
+    if top_labels(os.path.join(folder, f"{flat}.mag")) != labels:
+        raise SpstPexError(f"the flattened copy of {cell} does not keep the labels of its top cell")
+    spiral_pex.run_magic(labels_script(flat), folder, "labels")
+    nets = label_nets(os.path.join(folder, f"{flat}.ext"), labels)
     promoted = [name for name in labels if nets[name] == name and name not in PORTS]
-    spiral_pex.run_magic(extraction_script(cell, promoted), folder, "extract")
-    return os.path.join(folder, f"{cell}_rc.spice"), nets, promoted
+    spiral_pex.run_magic(extraction_script(flat, promoted), folder, "extract")
+    return os.path.join(folder, f"{flat}_rc.spice"), nets, promoted
 
 
 def node(name):
@@ -168,14 +187,14 @@ def read_magic(path, cell, promoted, nets):
     return ports, cards
 
 
-def join_bodies(ports, cards):
-    """Takes the node of each resistor body out of the netlist.
+def drop_floating(ports, cards):
+    """Takes out every node that only capacitors touch, with its capacitors.
 
-    Magic gives every rhigh body a node of its own that only capacitors
-    touch, and such a node leaves ngspice's operating point singular. The
-    kit's rhigh model carries the body's capacitance to its bulk pin, so the
-    body's capacitance to the substrate is dropped, and its coupling to
-    other nets goes half to each terminal.
+    Magic gives every rhigh body such a node, and it leaves ngspice's
+    operating point singular. The kit's rhigh model carries the body's
+    capacitance to its bulk pin, and the body's coupling to other nets is a
+    few fF, so both go. Returns the cards, the nodes taken out and the
+    capacitance dropped to the substrate and to other nets, in F.
     """
     driven = set(ports) | {SUBSTRATE, "0"}
     for card in cards:
@@ -183,33 +202,22 @@ def join_bodies(ports, cards):
             driven.update(card[1:3])
         elif card[0][0].lower() == "x":
             driven.update(word for word in card[1:-1] if "=" not in word)
-    resistors = [card for card in cards if card[0][0].lower() == "x" and "rhigh" in card]
-    moved = {}
+    kept, floating = [], set()
+    to_substrate = coupling = 0.0
     for card in cards:
-        if card[0][0].lower() != "c":
+        if card[0][0].lower() == "c" and not (card[1] in driven and card[2] in driven):
+            floating.update(name for name in card[1:3] if name not in driven)
+            farads = spiral_pex.farads(card[3])
+            if SUBSTRATE in card[1:3]:
+                to_substrate += farads
+            else:
+                coupling += farads
             continue
-        for name in card[1:3]:
-            if name in driven or name in moved:
-                continue
-            prefix = name.rsplit("__", 1)[0] + "__" if "__" in name else None
-            owners = [resistor for resistor in resistors if prefix and resistor[1].startswith(prefix)]
-            if len(owners) != 1:
-                raise SpstPexError(f"node {name} is touched by capacitors alone and lies in no single resistor's "
-                                   f"subcell ({len(owners)} found)")
-            moved[name] = owners[0][1:3]
-    joined = []
-    for card in cards:
-        if card[0][0].lower() != "c" or not (card[1] in moved or card[2] in moved):
-            joined.append(card)
-            continue
-        body, other = (card[1], card[2]) if card[1] in moved else (card[2], card[1])
-        if other == SUBSTRATE or other in moved:
-            continue
-        farads = spiral_pex.farads(card[3]) / 2
-        for side, terminal in zip("ab", moved[body]):
-            if terminal != other:
-                joined.append([f"{card[0]}{side}", terminal, other, f"{farads:.6g}"])
-    return joined, moved
+        kept.append(card)
+    if coupling > COUPLING_LIMIT:
+        raise SpstPexError(f"{len(floating)} nodes that only capacitors touch couple {coupling * 1e15:.3g} fF to "
+                           f"other nets, more than resistor bodies would ({COUPLING_LIMIT * 1e15:g} fF)")
+    return kept, sorted(floating), to_substrate, coupling
 
 
 # SPIRAL
@@ -232,15 +240,40 @@ def spiral_model(spiral, gds, mag_dir, schematic, work):
 
 
 def lead_nh(layout, top, label_point):
-    """Partial self inductance of the centre tap lead: the Metal5 and Metal4 run that leaves the ct pad."""
-    metal = db.Region(top.shapes(layout.layer(*METAL5))).merged()
-    start = db.Region(db.Box(label_point, label_point).enlarged(int(round(12.0 / layout.dbu))))
+    """Partial self inductance of the centre tap lead, in nH, with its length and width in um.
+
+    The lead is the one piece of Metal4 and Metal5 that leaves the ct pad. It
+    runs from its lowest point, at M2's drain, up through the label's section
+    as far as it stays at least as wide as there, so that a narrower stub past
+    the pad carries no current. Its narrowest section between those ends sets
+    the width, and Metal4 and Metal5 together its thickness.
+    """
+    metal = (db.Region(top.shapes(layout.layer(*METAL5))) + db.Region(top.shapes(layout.layer(*METAL4)))).merged()
+    start = db.Region(db.Box(label_point, label_point).enlarged(int(round(0.5 / layout.dbu))))
     touching = [polygon for polygon in metal.each() if not (db.Region(polygon) & start).is_empty()]
     if len(touching) != 1:
-        raise SpstPexError(f"{len(touching)} Metal5 pieces leave the centre tap, expected the lead alone")
-    box = touching[0].bbox()
-    width = box.width() * layout.dbu
-    length = box.height() * layout.dbu
+        raise SpstPexError(f"{len(touching)} Metal4 and Metal5 pieces leave the centre tap, expected the lead alone")
+    piece = db.Region(touching[0])
+    box = piece.bbox()
+    edges = sorted({point.y for polygon in piece.each() for point in polygon.each_point_hull()})
+    widths = []
+    for low, high in zip(edges, edges[1:]):
+        band = piece & db.Region(db.Box(box.left, low, box.right, high))
+        column = [part for part in band.each() if part.bbox().left <= label_point.x <= part.bbox().right]
+        widths.append((low, high, column[0].bbox().width() if column else 0))
+    at_label = [width for low, high, width in widths if low <= label_point.y <= high and width > 0]
+    if not at_label or widths[0][2] == 0:
+        raise SpstPexError("the centre tap lead does not run through the label of the centre tap")
+    top_y = None
+    for low, high, width in widths:
+        if high <= label_point.y:
+            continue
+        if width < at_label[0]:
+            break
+        top_y = high
+    narrowest = min(width for low, high, width in widths if high <= top_y)
+    width = narrowest * layout.dbu
+    length = (top_y - box.bottom) * layout.dbu
     if width <= 0 or length <= width:
         raise SpstPexError(f"the centre tap lead is {length:.3f} by {width:.3f} um, not a run")
     thickness = partial.THICKNESS_UM["Metal5"] + partial.THICKNESS_UM["Metal4"]
@@ -282,8 +315,8 @@ def build(cell, gds, mag_dir, schematic, limits, work):
     lead, lead_length, lead_width = lead_nh(layout, top, label_of(layout, top, "c"))
 
     path, nets, promoted = magic_netlist(cell, mag_dir, spiral, work)
-    ports, cards = read_magic(path, cell, promoted, nets)
-    cards, moved = join_bodies(ports, cards)
+    ports, cards = read_magic(path, flat_name(cell), promoted, nets)
+    cards, floating, to_substrate, coupling = drop_floating(ports, cards)
     for card in cards:
         if card[0].lower().startswith("x") and card[-1] == spiral:
             raise SpstPexError(f"Magic's netlist calls {spiral}; it must hold only its ports")
@@ -322,10 +355,11 @@ def build(cell, gds, mag_dir, schematic, limits, work):
     body = text.rstrip("\n").split("\n")
     if body[-1] != f".ends {cell}":
         raise SpstPexError("pex wrote no closing .ends")
-    notes = [f"* centre tap lead {lead_length:.2f} um long and {lead_width:.2f} um wide on Metal4 and Metal5, "
+    notes = [f"* centre tap lead {lead_length:.2f} um long and at least {lead_width:.2f} um wide on Metal4 and Metal5, "
              f"{lead * 1e3:.2f} pH by the bar formula",
-             f"* {len(moved)} rhigh bodies: capacitance to the substrate left to the kit's model, "
-             f"coupling split between the terminals"]
+             f"* {len(floating)} nodes that only capacitors touch (rhigh bodies) taken out with "
+             f"{to_substrate * 1e15:.4g} fF to the substrate, which the kit's rhigh model carries, and "
+             f"{coupling * 1e15:.3g} fF to other nets"]
     if any(nets[name] != name for name in LINE_NETS):
         notes.append("* the spiral's ends land on " + ", ".join(f"{name} on {nets[name]}" for name in LINE_NETS))
     body = body[:1] + notes + body[1:]

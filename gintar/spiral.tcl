@@ -269,6 +269,17 @@ proc gintar::draw_spiral {geometry} {
             [expr {$sign * $hole_side}] [expr {-$rin}] 0 [expr {-$rin}]]
         gintar::paint_polygon inductor $points
     }
+
+    # FILL BLOCK
+    # The kit's fill keeps off the marker, and would otherwise fill the hole,
+    # where its loops would cost Q
+    gintar::paint_polygon fillblock [gintar::octagon_points $rin $hole_side]
+}
+
+# Corners of an octagon of half width across the flats and half side, counterclockwise
+proc gintar::octagon_points {flat side} {
+    return [list $side [expr {-$flat}] $flat [expr {-$side}] $flat $side $side $flat \
+        [expr {-$side}] $flat [expr {-$flat}] $side [expr {-$flat}] [expr {-$side}] [expr {-$side}] [expr {-$flat}]]
 }
 
 proc gintar::flip_y {points flip} {

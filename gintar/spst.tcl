@@ -132,10 +132,9 @@ proc gintar::spst_parts {name sizes} {
 
 # CENTRE TAP LEAD
 # Partial self inductance of a straight bar, the formula that make pex applies
-# to the drawn lead: its Metal5 is the lead width and the stack's margin wide,
-# on Metal4 and Metal5 together
+# to the drawn lead on Metal4 and Metal5 together
 proc gintar::lead_nh {length} {
-    set section [expr {$gintar::spst_rules::lead_width + 0.9 + $gintar::spst_rules::lead_thickness}]
+    set section [expr {$gintar::spst_rules::lead_width + $gintar::spst_rules::lead_thickness}]
     return [expr {2e-4 * $length * (log(2.0 * $length / $section) + 0.5 + 0.2235 * $section / $length)}]
 }
 

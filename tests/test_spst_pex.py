@@ -112,34 +112,30 @@ def cards_of(text):
     return [line.split() for line in text.strip().splitlines()]
 
 
-def test_a_body_node_leaves_its_coupling_on_both_terminals():
-    cards = cards_of("""X1 r1__b_t0 r1__a_t0 sub rhigh l=6.655u w=1u
-X2 r2__b_t0 r2__a_t0 sub rhigh l=6.655u w=1u
-C1 r1__a_0_0# vss 1.6f
-C2 r1__a_0_0# r1__b_t0 0.05f
-C3 r2__a_0_0# a 0.1f
-C4 sub r1__a_0_0# 40f
-R9 a r2__a_t0 0.2""")
-    joined, moved = spst_pex.join_bodies(list(spst_pex.PORTS), cards)
-    assert moved == {"r1__a_0_0#": ["r1__b_t0", "r1__a_t0"], "r2__a_0_0#": ["r2__b_t0", "r2__a_t0"]}
-    assert ["C1a", "r1__b_t0", "vss", "8e-16"] in joined and ["C1b", "r1__a_t0", "vss", "8e-16"] in joined
-    assert ["C2b", "r1__a_t0", "r1__b_t0", "2.5e-17"] in joined
-    assert not [card for card in joined if card[0] in ("C2a", "C4", "C4a", "C4b")], \
-        "a body's capacitance to the substrate or onto its own terminal stays"
-    assert not [card for card in joined if "r1__a_0_0#" in card or "r2__a_0_0#" in card]
+def test_nodes_that_only_capacitors_touch_go_with_their_capacitors():
+    cards = cards_of("""X1 r1b r1a sub rhigh l=6.655u w=1u
+C1 body1 vss 1.6f
+C2 body1 sub 40f
+C3 a vss 2f
+R9 a r1a 0.2""")
+    kept, floating, to_substrate, coupling = spst_pex.drop_floating(list(spst_pex.PORTS), cards)
+    assert floating == ["body1"]
+    assert [card[0] for card in kept] == ["X1", "C3", "R9"]
+    assert math.isclose(to_substrate, 40e-15) and math.isclose(coupling, 1.6e-15)
 
 
-def test_a_floating_node_outside_every_resistor_fails():
-    cards = cards_of("""X1 r1__b_t0 r1__a_t0 sub rhigh l=6.655u w=1u
-C1 lone_node vss 1f""")
-    assert "lone_node" in refused(spst_pex.join_bodies, list(spst_pex.PORTS), cards)
+def test_floating_metal_that_couples_more_than_a_body_fails():
+    cards = cards_of("""C1 lone vss 6f
+C2 lone a 5f
+R9 a vss 0.2""")
+    assert "11 fF" in refused(spst_pex.drop_floating, list(spst_pex.PORTS), cards)
 
 
-def test_a_floating_node_shared_by_two_resistors_fails():
-    cards = cards_of("""X1 r1__b_t0 r1__a_t0 sub rhigh l=6.655u w=1u
-X2 r1__d_t0 r1__c_t0 sub rhigh l=6.655u w=1u
-C1 r1__a_0_0# vss 1f""")
-    assert "2 found" in refused(spst_pex.join_bodies, list(spst_pex.PORTS), cards)
+def test_floating_coupling_just_under_the_limit_passes():
+    cards = cards_of("""C1 lone vss 5f
+C2 lone a 4.99f
+R9 a vss 0.2""")
+    assert spst_pex.drop_floating(list(spst_pex.PORTS), cards)[1] == ["lone"]
 
 
 # CENTRE TAP LEAD
@@ -171,13 +167,13 @@ def test_lead_inductance_against_grover(tmp_path):
 
 
 def test_lead_in_two_pieces_fails(tmp_path):
-    layout, top, point = lead_layout(tmp_path, [(-5.0, 0.0, -0.5, 60.0), (0.5, 0.0, 5.0, 60.0)])
-    assert "2 Metal5 pieces" in refused(spst_pex.lead_nh, layout, top, point)
+    layout, top, point = lead_layout(tmp_path, [(-5.0, 0.0, -0.2, 60.0), (0.2, 0.0, 5.0, 60.0)])
+    assert "2 Metal4 and Metal5 pieces" in refused(spst_pex.lead_nh, layout, top, point)
 
 
 def test_no_lead_at_the_centre_tap_fails(tmp_path):
     layout, top, point = lead_layout(tmp_path, [(-5.0, 0.0, 5.0, 60.0)], label=(200.0, 200.0))
-    assert "0 Metal5 pieces" in refused(spst_pex.lead_nh, layout, top, point)
+    assert "0 Metal4 and Metal5 pieces" in refused(spst_pex.lead_nh, layout, top, point)
 
 
 # SPIRAL SUBCELL

@@ -126,7 +126,7 @@ A symmetric octagonal spiral with a centre tap, marked as the kit's inductor3. T
 | b | TopMetal1 stub through TopVia2 | right end of the outer turn |
 | ct | TopMetal2 stub | winding midpoint on the inner turn (top for an odd number of turns, bottom for an even one), reaching into the hole |
 
-The IND marker covers the winding alone, from the outer edge of the outer turn to the inner edge of the inner turn, because the kit's LVS deck takes a port where a pin crosses the marker's edge. The kit's deck names the ports LA, LC and LB in the order of their x position and adds a substrate terminal, so the schematic reads `XL1 a ct b 0 inductor3 w= s= d= nr_r=`. The ends of the outer turn are s apart and every other TopMetal2 gap in the marker is at least s, so the deck measures the space that the schematic gives. The octagon sides round down on outer edges and up on inner edges, which keeps each diagonal gap at least s.
+The hole carries the kit's fill block (160/0), so that fill stays out of it as it stays out of the marker. The IND marker covers the winding alone, from the outer edge of the outer turn to the inner edge of the inner turn, because the kit's LVS deck takes a port where a pin crosses the marker's edge. The kit's deck names the ports LA, LC and LB in the order of their x position and adds a substrate terminal, so the schematic reads `XL1 a ct b 0 inductor3 w= s= d= nr_r=`. The ends of the outer turn are s apart and every other TopMetal2 gap in the marker is at least s, so the deck measures the space that the schematic gives. The octagon sides round down on outer edges and up on inner edges, which keeps each diagonal gap at least s.
 
 The schematic also carries the model values (lh, k, rdc, cs, rsub) of a geometry found in gintar/spiral_table.tsv, the table of drawable geometries that sizing/spiral_table.py generates from the Greenhouse sum. Another geometry gets only the kit's parameters, and its model values come from make pex.
 
@@ -212,13 +212,13 @@ make pex stops with a message, and leaves no netlist, when the instance comes ou
 gintar_spst holds the spiral, so it too is signed off on the project's own netlist, and signoff runs the kit's KLayout LVS deck on its GDS after the layer step, which marks the spiral subcell as the kit's deck expects. `make pex` writes build/pex/gintar_spst.spice with `flow/spst_pex.py`:
 
 - The spiral subcell gets its own run of flow/spiral_pex.py (probe, drawing check, Greenhouse sum, capacitance), from the switch's GDS and the subcell's schematic. Its w, s, d and nr_r must equal those of the switch's schematic.
-- Magic extracts the switch with wire resistance from copies of the .mag views, in which the spiral subcell is replaced by its ports-only abstract. A first pass reads which top-cell labels share a net, and one label of each net is made a port of the copy, so that the resistance network keeps a node there. Magic's extresist crashes on two ports of one net, which a short in the layout can make.
-- Magic gives every rhigh body a node that only capacitors touch, which leaves ngspice's operating point singular. The kit's rhigh model carries the body's capacitance to its bulk pin, so the body's capacitance to the substrate is dropped, and its coupling to other nets goes half to each terminal.
+- Magic extracts the switch with wire resistance from copies of the .mag views, in which the spiral subcell is replaced by its ports-only abstract, flattened with the top cell's labels only. Its hierarchical resistance extraction would leave out the vias that the top cell stacks on a subcell's buses, and the junction areas of every device instance but the first. A first pass reads which top-cell labels share a net, and one label of each net is made a port of the copy, so that the resistance network keeps a node there. Magic's extresist crashes on two ports of one net, which a short in the layout can make.
+- Magic gives every rhigh body a node that only capacitors touch, which leaves ngspice's operating point singular. Such nodes go with their capacitors: the kit's rhigh model carries the body's capacitance to its bulk pin, and the bodies' coupling to other nets is a few fF (2.15 fF in gintar_spst). make pex stops when these nodes couple more than 10 fF to other nets.
 - The spiral goes back in as `XL1 a c b 0 inductor3` with the model values of its extraction and cs=0, on the nets of the top-cell labels a, c and b (on another net when a layout fault joins them). Its substrate pin sits on node 0, as in the schematic, because the substrate resistance would merge the substrate into vss when signoff reduces the wiring. The spiral's capacitance to substrate goes on a, c and b as explicit capacitors through its shares of the substrate resistance to vss.
-- The lead's inductance is the bar formula (sizing/partial.py) of the one Metal5 piece that leaves the ct pad, its bounding box giving length and width, with Metal4 and Metal5 together as its thickness.
+- The lead's inductance is the bar formula (sizing/partial.py) of the piece of Metal4 and Metal5 through the label c. It runs from the piece's lowest point, at M2's drain, up as far as the piece stays as wide as at the label, so that a narrower stub past the pad is not counted, at the width of its narrowest section, with Metal4 and Metal5 together as its thickness. The return of the lead's current is not counted (a listed miss).
 - `flow/pex.py` then adds the junctions of the three isolation wells from their labels, the metal coefficient and the substrate resistance, as for the shunt cells.
 
-make pex stops with a message when the top cell lacks a port or line label, when the view uses no spiral or two, when a body node lies in no single resistor's subcell, when more or fewer than one Metal5 piece leaves the centre tap, and on any failure of the spiral's own steps. rhigh with bends comes out of Magic with its whole length and no b, about 2 % more than the kit's formula for the same body. `make pex-tests` (part of `make test`) compares the extracted switch's insertion loss and isolation at ss_hot from signoff's sparams bench with a second simulation of the same netlist by the sizing study's own AC path (tests/pex_crosscheck.py), within 0.2 dB.
+make pex stops with a message when the top cell lacks a port or line label, when the flattened copy loses one, when the view uses no spiral or two, when more or fewer than one piece of Metal4 and Metal5 runs through the label c, and on any failure of the spiral's own steps. rhigh with bends comes out of Magic with its whole length and no b, about 2 % more than the kit's formula for the same body. `make pex-tests` (part of `make test`) compares the extracted switch's insertion loss and isolation at ss_hot from signoff's sparams bench with a second simulation of the same netlist by the sizing study's own AC path (tests/pex_crosscheck.py), within 0.2 dB.
 
 ## Sizing study
 
