@@ -86,7 +86,7 @@ proc gintar::spst {name args} {
     set gintar::spst_rules::top $name
     set gintar::spst_rules::keepout {}
     gintar::new_cell $name
-    gintar::draw_spst $name $sizes $parts
+    gintar::draw_spst $sizes $parts
     gintar::save_cell $name
     gintar::spst_schematic $name $sizes
     return $name
@@ -326,9 +326,9 @@ proc gintar::label_net {name layer x0 y0 x1 y1} {
 
 # ASSEMBLY
 
-proc gintar::draw_spst {name sizes parts} {
+proc gintar::draw_spst {sizes parts} {
     namespace upvar ::gintar::spst_rules device_gap device_gap mid_drop mid_drop side_drop side_drop \
-        node_height node_height lead_width lead_width ground_gap ground_gap port_length port_length
+        node_height node_height lead_width lead_width
     set device [dict get $parts device]
     set spiral [dict get $parts spiral]
     set device_ports [dict get $parts device_ports]
@@ -361,7 +361,6 @@ proc gintar::draw_spst {name sizes parts} {
     # hangs that far below the centre tap; M1 and M3 sit below the winding,
     # lower than M2 at the least lead, so that the node lines pass over it.
     lassign [dict get $device_ports line] -> lx0 ly0 lx1 ly1
-    set core [expr {$lx1 - $lx0}]
     set pitch [expr {$bx1 - $bx0 + $device_gap}]
     set length [gintar::lead_length [dict get $sizes lead_nh]]
     set top_mid [expr {$lead_top + 0.3 - $length + ($by1 - $ly0)}]
@@ -383,8 +382,6 @@ proc gintar::draw_spst {name sizes parts} {
         }
         dict set ports centre [expr {$ox + ($lx0 + $lx1) / 2.0}]
         dict set ports bottom [expr {$oy + $by0}]
-        dict set ports left [expr {$ox + $bx0}]
-        dict set ports right [expr {$ox + $bx1}]
         lappend placed $ports
     }
     lassign $placed m1 m2 m3
@@ -424,8 +421,7 @@ proc gintar::draw_spst {name sizes parts} {
     lassign [dict get $m2 line] mx0 my0 mx1 my1
     gintar::rect via4 -$half_lead [expr {$my0 + 0.15}] $half_lead $lead_top
     gintar::rect via3 -$half_lead [expr {$my0 + 0.15}] $half_lead [expr {$my1 - 0.15}]
-    dict set parts lead [list -$half_lead [expr {$my0 + 0.15}] $half_lead $lead_top]
-    return [gintar::draw_spst_feeds $name $sizes $parts $placed $lines $band_bottom $band_top $radius $drop]
+    return [gintar::draw_spst_feeds $parts $placed $lines $band_bottom $band_top $drop]
 }
 
 # Metal1 pad under one resistor head with contacts up to a metal level, on
@@ -453,8 +449,7 @@ proc gintar::resistor_heads {ports x y} {
     return $heads
 }
 
-proc gintar::draw_spst_feeds {name sizes parts placed lines band_bottom band_top radius drop} {
-    namespace upvar ::gintar::spst_rules ground_gap ground_gap port_length port_length
+proc gintar::draw_spst_feeds {parts placed lines band_bottom band_top drop} {
     lassign $placed m1 m2 m3
 
     # LINE BIAS DIVIDER IN THE HOLE
@@ -498,10 +493,10 @@ proc gintar::draw_spst_feeds {name sizes parts placed lines band_bottom band_top
     }
     lassign [dict get $routes vss] vx0 vx1 vtop
     gintar::metal 4 $vx0 [expr {$gy0 + 0.3}] $vx1 $vtop
-    return [gintar::draw_spst_lower $name $sizes $parts $placed $lines $band_bottom $band_top $routes]
+    return [gintar::draw_spst_lower $parts $placed $lines $band_bottom $band_top $routes]
 }
 
-proc gintar::draw_spst_lower {name sizes parts placed lines band_bottom band_top routes} {
+proc gintar::draw_spst_lower {parts placed lines band_bottom band_top routes} {
     namespace upvar ::gintar::spst_rules ground_gap ground_gap port_length port_length
     lassign $placed m1 m2 m3
     set gate_side [lindex [dict get $parts gatecap_ports top] 3]
