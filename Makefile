@@ -4,14 +4,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC)
 STAGE := bash flow/stage.sh
 VENV_PY := build/venv/bin/python
-DESIGNS := primitives spst
+DESIGNS := primitives spst lshift
 SHUNT_CELLS := sw2 shunt300 shunt_min shunt_long shunt_many
 SPIRAL_CELLS := lc spiral_sw
 CONFIGS := primitives spst
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: setup venv-check layout-image gds pex pex-tests checks guard-ring guard-figure resistor-layers lvs spec signoff sizing own-tests test clean
+.PHONY: setup venv-check layout-image gds pex pex-tests checks guard-ring guard-figure resistor-layers lvs spec signoff sizing driver-study own-tests test clean
 
 setup:
 	$(STAGE) setup bash flow/setup.sh
@@ -104,6 +104,10 @@ layout-image:
 # The whole sizing study with kit devices; not part of make test
 sizing: venv-check
 	$(STAGE) sizing $(VENV_PY) -m sizing
+
+# The driver's supply forms with the switch's schematic at every corner; not part of make test
+driver-study: venv-check
+	$(STAGE) driver_study $(VENV_PY) -m sizing.driver
 
 own-tests: venv-check
 	$(STAGE) own_tests $(VENV_PY) -m pytest -p no:cacheprovider -v -rfExX $(ARGS) $(if $(filter tests/%,$(ARGS)),,tests)

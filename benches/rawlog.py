@@ -38,10 +38,7 @@ def read_raw(text, prefix, fields):
 
 def run(argv, tool, prefix, fields, figures):
     """Prints the figures of the log named on the command line, or of $SIGNOFF_DIR/run.log."""
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    path = log_path(argv)
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             text = handle.read()
@@ -52,3 +49,23 @@ def run(argv, tool, prefix, fields, figures):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def log_path(argv):
+    if len(argv) > 1:
+        return argv[1]
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+
+
+def run_in_folder(argv, tool, prefix, fields, figures, errors=()):
+    """As run, with figures(raw, folder) also given the folder of the log, where the run files lie; the
+    errors given are reported as the bench's own."""
+    folder = os.path.dirname(os.path.abspath(log_path(argv)))
+
+    def measured(raw):
+        try:
+            return figures(raw, folder)
+        except errors as problem:
+            raise BenchError(str(problem)) from None
+
+    return run(argv, tool, prefix, fields, measured)

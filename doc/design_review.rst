@@ -1,7 +1,7 @@
 Design review
 =============
 
-Four reviews of the plan for the 5 GHz SPST shunt switch and its driver are recorded here. The tables below list the findings of each review and what covers each of them. The first review worked concrete cases through the plan, mostly with ngspice runs on variants of the first-sizing deck (ideal inductors, kit device models). Its fixes are now part of the architecture. The second review was made from a reading of the plan and the specification, without simulation. The third was made on the plan as changed after the second, and the fourth on the driver's gate level and the spiral's coupling after the sizing study.
+Five reviews of the plan for the 5 GHz SPST shunt switch and its driver are recorded here. The tables below list the findings of each review and what covers each of them. The first review worked concrete cases through the plan, mostly with ngspice runs on variants of the first-sizing deck (ideal inductors, kit device models). Its fixes are now part of the architecture. The second review was made from a reading of the plan and the specification, without simulation. The third was made on the plan as changed after the second, the fourth on the driver's gate level and the spiral's coupling after the sizing study, and the fifth on the driver form that the driver study chose.
 
 A finding is covered by the test or run that must show the fault gone. Until that exists, the finding keeps its row in the pending list, and the row is named in the last column.
 
@@ -56,7 +56,7 @@ First review
      - Driver static current. In the pass state the off devices leak up to 89 nA (ff_hot) into ctl_b through rbias, and this would be counted in the supply current of the driver.
      - minor
      - The quiescent bench measures the driver alone with its outputs unloaded. The leakage of the switch is reported apart, and the text of the row says so.
-     - Quiescent bench at ff_hot. Not built, gintar:review:8.
+     - Quiescent bench at ff_hot. benches/quiescent.sp measures the driver alone with its outputs unloaded, 60.93 nA at ff_hot on the schematic, and prints the switch's ctl_b current apart, 3.93 uA there (``signoff sim signoff/spst.toml quiescent --schematic``). A second simulation of each device alone at the same bias sums to the same 60.93 nA (tests/test_driver_hand.py). On the drawn driver not built, gintar:review:8.
    * - 9
      - Halved-width fault. Halving only the middle device gives 31.1 dB at ss_hot, which passes.
      - minor
@@ -186,22 +186,77 @@ The sizing study found the block state over the 3.3 V rating with ctl at vdd and
      - A gate level one threshold below vdd: an hv nmos diode drops about 0.9 V at ss_hot (ctl 2.07 V), and isolation falls to 31.1 dB with the sizes and 29.0 dB with the drawn spiral.
      - major
      - The diode form is an hv pmos diode of 10 to 50 um, which drops about 0.4 V. The driver study records isolation at ss_hot with the real level and the drawn spiral.
-     - sparams at ss_hot and fs_hot through the driver, at or above 30 dB. The driver is not built, gintar:review:17.
+     - sparams at ss_hot and fs_hot through the driver, at or above 30 dB. The driver study (make driver-study, doc/driver.md) gives, for the chosen drop form on the schematic, ctl 2.67 V and 37.29 dB at ss_hot and 2.64 V and 38.57 dB at fs_hot, with the sizes' spiral. Through the drawn driver and the extracted switch not built, gintar:review:17.
    * - 18
      - The driver's pmos pair, its ctl_b buffer and ctl's output stage see 3.63 V from gate to source at ff_cold and sf_cold whatever their gate length, so every device held to 3.3 V was false with the driver on vdd.
      - major
      - off_stress covers every MOS device of both blocks. One of the driver forms puts its whole 3.3 V side on an internal rail, and each form records the driver's own peaks.
-     - switching, quiescent and p1db benches printing the peaks of every driver device at ff_cold and sf_cold in both logic states. Not built, gintar:review:18.
+     - switching, quiescent and p1db benches printing the peaks of every driver device at ff_cold and sf_cold in both logic states. The driver study prints the largest |Vgs|, |Vgd| and |Vds| of every device of both blocks at 12 dBm in both states and through both edges. With the drop form every device stays at or below 3.25 V at the locked corners (driver 3.25 V, switch 3.22 V, sf_cold), and the diode form reaches 3.91 V (doc/driver.md). At 3.63 V above -40 C the drop form's rail rests at 3.15 to 3.40 V (review of the driver, case 1), gintar:review:18.
    * - 19
      - A regulated rail with a pmos pass device can only source current. If it rises to vdd while its loop and reference start, only the load discharges it, about 2 ms with 130 pF and 30 nA, and the block state then carries 3.63 V on the gates.
      - major
      - A sink or clamp on the rail, or ctl held low until the rail regulates.
-     - The power-up bench (vdd ramped to 3.63 V in 1 us in the block state, printing the rail's peak and its time above 3.2 V). Not built, gintar:review:19.
+     - The power-up bench (vdd ramped to 3.63 V in 1 us in the block state, printing the rail's peak and its time above 3.2 V). benches/powerup.sp ramps vdd to 3.63 V at every corner's process and temperature and also prints where the rail comes to rest. The rail form of the driver study rests at 3.63 V for 1.7 to 15.8 us, which confirms the finding. The chosen drop form's rail is a diode below vdd and never reaches vdd, but it rests at 3.30 to 3.40 V at ss_hot, ff_hot and fs_hot's process and temperature, gintar:review:19.
    * - 20
      - The switch devices cross saturation at the pass to block edge with up to about 3.1 V from drain to source (line bias plus RF at ff_cold and 12 dBm), so the claim that hot carriers do not apply was false.
      - minor
      - The claim is dropped. The switching bench prints each switch device's peak Vds while its drain current exceeds 1 % of its largest value, and off_stress holds it to 3.3 V.
-     - The switching bench at ff_cold and 12 dBm. Not built, gintar:review:20.
+     - The switching bench at ff_cold and 12 dBm. benches/switching.sp prints each device's peak Vds while it conducts, 2.65 to 2.66 V at ff_cold and 2.29 to 2.66 V over the corners on the schematic (``signoff sim signoff/spst.toml switching --schematic``). On the extracted switch and the drawn driver not built, gintar:review:20.
+
+Review of the driver
+--------------------
+
+The driver study (doc/driver.md) chose a form of our own for the driver's 3.3 V side: a rail one hv pmos diode below vdd, held by a 100 pF reservoir and a bleeder, with a skewed input stage so that each pull-down turns on before the other lets go. That plan, with the requirements and the figures of the study, was given to one reviewer who had no part in it. The reviewer built the driver from the plan's description in ngspice with the kit's models, reproduced the plan's ctl levels within 5 mV at all seven corners, and worked the cases below. The figures in the second column are the reviewer's, except where a test is named. Each case has a test or a pending row.
+
+.. list-table:: Cases of the review of the driver
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - vdd at 3.63 V above -40 C, inside the specification's independent supply and temperature ranges. The diode drop falls to 0.23 to 0.33 V at 125 C, so ctl rests at 3.33 to 3.40 V at 125 C and at 3.17 V at tt and 27 C, M1's gate to drain exceeds 3.3 V in the block state, and every driver device on vr sees the rail. In a 3.63 V power-up at ff and 125 C ctl is above 3.2 V from 11.7 us on.
+     - blocker
+     - None yet. A level referenced to vdd through any device whose threshold falls with temperature has the same limit, and all four forms of the study have it. The way forward is a limit on vr against a temperature-stable reference, for example a shunt limiter that engages above about 3.1 V.
+     - tests/test_driver_review.py, test_ctl_stays_below_the_rating_at_the_top_supply (listed miss: 3.15 V at tt and 27 C, rail 3.38 V at ff and 125 C), and the powerup bench's rest values (3.30, 3.40 and 3.30 V at ss_hot, ff_hot and fs_hot). gintar:driver:top_supply_hot.
+   * - 2
+     - A burst of edges at 5 MHz, 100 ns in each state. Each cycle takes about 15 pC from the reservoir, and the diode at tens of nA does not refill it. At ss_hot after 20 us ctl_b is at 1.81 V, the line at 0.92 V, and the drain low point at 12 dBm is -0.34 V, past the 0.3 V forward bias limit. At 1 MHz it holds.
+     - major
+     - None in the circuit yet. The specification gives no toggle rate. A rate or a least dwell time must be stated, and the reservoir and the diode sized for it.
+     - tests/test_driver_review.py, test_reservoir_holds_a_burst_of_edges (listed miss, ctl_b 1.81 V at ss_hot after 20 us). gintar:driver:toggle_rate.
+   * - 3
+     - After the block to pass edge the line regains its bias through the 1040 kohm divider in 230 to 640 ns without RF. With 12 dBm present and 10 pF DC blocks in the reviewer's one-node line, rectification held the line at 0.47 V at ss_cold, with the drain low point at -0.59 V 50 ns after the edge and -0.51 V after 1 us (-0.49 and -0.34 V at ff_hot).
+     - major (to be confirmed on the switch)
+     - None yet. A short precharge of the line at the pass edge, or less capacitance for the divider to charge.
+     - Not run on the project's switch, whose DC blocks are 4 pF and whose line is distributed. gintar:driver:line_recharge.
+   * - 4
+     - The first block edge after a long pass state starts with vr 0.2 to 0.25 V low from the divider current and loses 0.12 V more to the edge charge. At ss_hot ctl is 2.24 V 50 ns after the edge and 2.61 V after 200 us, against 2.67 V settled, which the reviewer puts at about 1.2 dB of isolation per shunt stage below the settled figure.
+     - minor
+     - Isolation is quoted at the settled gate level. A stiffer rail, which cases 1 and 2 need too, fixes it.
+     - Not run on the project's switch. gintar:driver:first_block_edge.
+   * - 5
+     - The input at mid level (undefined at power-up, or a slow edge). At tt with the input at 0.6 V the driver draws 45 uA from vdd and 15 uA from vddl, the rail falls to 2.27 V, and ctl and ctl_b are both low.
+     - minor
+     - A Schmitt input, and a pull-down so that an undefined input means block.
+     - tests/test_driver_review.py, test_input_at_mid_level_draws_no_supply_current (listed miss, 42 uA from vdd at tt). gintar:driver:input_states.
+   * - 6
+     - vdd up before vddl. With both pull-downs off the pmos pair cannot hold a low node, the outputs are undefined (both at 2.88 V at tt in the reviewer's run) and the 3.3 V side draws 3.7 to 10 uA. The rail stays at or below 3.03 V.
+     - minor
+     - A power-on hold to block, or a keeper on x1 in the vdd domain.
+     - tests/test_driver_review.py, test_block_state_without_vddl (listed miss, both outputs at 3.22 V at tt). gintar:driver:input_states.
+
+The reviewer also found these points sound:
+
+- the static current with the outputs unloaded, at 3.63 V from -40 to 125 C, vddl at 1.08 and 1.32 V and all five processes, is at most 88 nA
+- with no edges, the pass-state ctl_b sag under up to 7.4 uA leaves the drain low point at -0.22 V at ss_cold and -0.10 V at ff_hot
+- the level shifter flips at every corner and at ss and 3.63 V at -40 C and ff and 3.63 V at 125 C, the gates reach 90 % in 18 to 27 ns to block and fall below 0.5 V in 9 to 13 ns to pass, and the skewed input gives a short overlap with both pull-downs on and never one with both off
+- the power-up with vddl present approaches its level from below with no overshoot
+- with vddl late at -40 C the rail stays at or below 3.06 V
+
+The reviewer did not run mismatch of the level shifter, latch-up or power-down (a fast fall of vdd forward biases the rail diode's drain into its well through the 100 pF), glitches of the input, a device by device peak audit with RF, or isolation on the distributed switch.
 
 Guard ring check
 ----------------

@@ -2,7 +2,7 @@
 
 Gintar is a Tcl package for Magic that draws parameterised 3.3 V RF primitives on IHP SG13G2, and the blocks built from them: a reflective SPST shunt switch for the 5 GHz band and its 1.2 V to 3.3 V control driver. Every layout is drawn by the package with Magic's paint, box and label commands. No kit generator is called and no kit cell is copied. Each primitive writes its schematic subcircuit from the option values by code that never reads the drawn geometry, so a drawing fault shows up in LVS.
 
-Today the package draws the isolated shunt device, the rhigh bias resistor, the MIM capacitor, the symmetric spiral and the switch assembled from them (gintar::spst). The level shifter is still open, and `signoff/pending` lists every part of the specification that is not built or not met.
+Today the package draws the isolated shunt device, the rhigh bias resistor, the MIM capacitor, the symmetric spiral and the switch assembled from them (gintar::spst). The control driver exists as a schematic written from its sizes (gintar::lshift_schematic) and is not drawn yet. `signoff/pending` lists every part of the specification that is not built or not met.
 
 ## Quick start
 
@@ -157,12 +157,34 @@ Each device's source bus rises through a via stack into the coplanar ground on T
 
 The schematic is written from the sizes by code that never reads the drawing: three sg13_hv_nmos of the sizes' fingers, the inductor3 with the model values of the spiral's table row and the sizes' lead, the divider, the DC blocks and bypasses as cap_cmim with their top plate first, and the rhigh feeds. The divider resistors fold an odd number of times, in layout and schematic alike, so that both heads lie at the bottom.
 
+### gintar::lshift_schematic
+
+The control driver, 1.2 V logic in and complementary 3.3 V controls out, as a schematic subcircuit. It is not drawn yet. `gintar::lshift_schematic NAME SIZES` writes the subcircuit from a size dictionary, which `gintar::lshift_sizes PATH` reads and checks (designs/lshift.sizes by default, read alike by `sizing.sizes.read`). designs/lshift.tcl writes gintar_lshift, so `make gds` leaves build/netlist/gintar_lshift.spice.
+
+| pin | dir | function |
+|---|---|---|
+| in | in | 1.2 V logic, high blocks |
+| ctl, ctl_b | out | switch controls, ctl high in the block state |
+| vddl | supply | 1.2 V input stage |
+| vdd, vss | supply | 3.3 V and ground |
+
+`supply_form` picks how the 3.3 V side is fed, and each form needs its own sizes:
+
+| form | 3.3 V side |
+|---|---|
+| drop | on vr, one hv pmos diode below vdd, with a bleeder and a MIM reservoir (the chosen form) |
+| diode | on vdd, with an hv pmos diode in ctl's pull-up only and a bleeder on ctl |
+| rail | on vr from an hv pmos pass device, a weak-inversion error amplifier and a reference one pmos diode below vdd, with compensation, bleeder and reservoir |
+| split | ctl as in drop; ctl_b pulled up from vdd through a cascoded stack whose pull-up gate swings down to a floor a pmos diode stack below vdd |
+
+A size that the form does not use, a missing size, a value that is not a positive number and an unknown form are refused with the reason. Gate lengths above 20 um are written as equal devices in series, and the reservoir as equal square plates of at most 75 um, each repeated, since a subcircuit of the project takes no m=. doc/driver.md gives the circuit, the forms tried and their figures.
+
 ## Layout
 
 | path | holds |
 |---|---|
 | gintar/ | the package: pkgIndex.tcl, option parsing, geometry, schematic writer, size file reader, one file per primitive |
-| designs/ | design scripts (primitives.tcl draws the primitive variants, spst.tcl the switch) and spst.sizes, the switch sizes that make sizing writes |
+| designs/ | design scripts (primitives.tcl draws the primitive variants, spst.tcl the switch, lshift.tcl writes the driver's schematic), spst.sizes, the switch sizes that make sizing writes, and lshift.sizes, the driver's sizes chosen by the driver study |
 | sizing/ | the sizing study in Python (`make sizing`), and devices.csv, the device table it generates |
 | flow/ | Magic batch runner, the KLayout layer step, make pex (pex.py, spiral_pex.py, spst_pex.py), the spiral LEF writer, set-up and stage timing |
 | models/ | spiral.lib, the lumped model of the spiral as the kit's inductor3, and the fit of its skin-effect ladder |
@@ -224,6 +246,10 @@ make pex stops with a message when the top cell lacks a port or line label, when
 
 `make sizing` runs the sizing study of the switch (`build/venv/bin/python -m sizing`), which doc/sizing.md describes with its figures. It characterises sg13_hv_nmos at three corners into sizing/devices.csv, redoes the stage-count and coupling sweeps of the E-band switch paper on ideal networks and compares each with an ngspice run of the same network, then chooses the device width, the spiral, the DC blocks, the gate bypass and the line bias divider on a schematic with kit devices. It writes designs/spst.sizes, which `gintar::read_sizes` and `sizing.sizes.read` read alike: one `name value` pair a line, where a value is a decimal number or a word that starts with a letter, and `#` starts a comment line. The study took about 12 minutes on 8 cores and is not part of `make test`. The own tests hold its measurement code, the ideal-network agreement within 0.1 dB and the size file readers. tests/slow_sizing_p1db.py compares P1dB at ff_hot from 25 ns and 1 us windows at all eight powers and takes about 15 minutes, so it runs by hand (on 2026-12-23 it gave 23.891 and 23.893 dBm).
 
+## Driver study
+
+`make driver-study` (`build/venv/bin/python -m sizing.driver`) drives the switch's kit-device schematic from the sizing study with each supply form of the driver at every locked corner and prints the tables of doc/driver.md: the levels of ctl, ctl_b and the rail, isolation and loss with the driver's own levels, the static current, the trip points of a DC sweep of the input, the largest |Vgs|, |Vgd| and |Vds| of every device of both blocks at 12 dBm in both states and through both edges, the conducting Vds, the conduction margin and forward bias of the off devices, the switching times and port steps, and the power-up figures. Each measurement that fails is printed as failed with its reason, never as a figure. The driver's netlist is written by the Tcl package itself, run in tclsh, so the study simulates the same subcircuit that `make gds` writes. The switching times are taken by the functions of benches/switching_figures.py. The whole study took 28 minutes on 8 cores and is not part of `make test`. The own tests hold the schematic writer, the study's measurements, a switching time against a hand calculation from the gate feed's time constant and the static current against a second simulation of each device alone (tests/test_driver_study.py, tests/test_driver_hand.py), and the cases of the driver's review (tests/test_driver_review.py, listed misses).
+
 ## Guard ring check
 
 Extraction cannot see a missing guard ring or buried layer, so LVS passes a shunt device that has lost either. `checks/guard_ring.py` covers this. It reads a GDS and the names of the cells to check, flattens each cell, and finds every sg13_hv_nmos device as an n-type Activ island with a gate (Activ under GatPoly inside ThickGateOx, outside pSD). Each device must pass every rule below, and a cell without a device fails. `make checks` runs it on every shunt cell and on gintar_spst after `make gds`, and `make test` fails when it fails. In `signoff run signoff/spst.toml` it is the command bench guard (`--figure --extracted`), which prints `guard.findings` and `guard.devices`. With `--extracted` the number of devices found must equal the number of isolated p-wells of sg13_hv_nmos in that netlist (bulk nets, with nodes joined by wiring resistors counted once), or the check adds a finding. The project rows guard_ring and guarded_devices hold the findings at zero and the devices at three.
@@ -269,7 +295,7 @@ Bodies that meet only at a corner count as two, as Magic extracts them. `make re
 | configuration | cells | state |
 |---|---|---|
 | signoff/primitives.toml | the shunt, bias resistor, capacitor and spiral variants below | drc, lvs, pex with wire resistance, lef, spec, faults (p+ ring opened, buried layer removed, nSD left off an rhigh body) |
-| signoff/spst.toml | gintar_spst (drawn), gintar_lshift (not drawn) | drc, lvs with the kit's deck, pex, lef, the S-parameter rows at every corner and over 30 mismatch samples, core area, the project rows divider_current, guard_ring, guarded_devices and resistor_layers, faults (shared width halved, centre tap lead opened, line bias resistor shorted, two entries each for the last two); the p1db, switching, quiescent and linebias rows wait for their benches |
+| signoff/spst.toml | gintar_spst (drawn), gintar_lshift (not drawn) | drc, lvs with the kit's deck, pex, lef, the S-parameter rows at every corner and over 30 mismatch samples, core area, the project rows divider_current, guard_ring, guarded_devices and resistor_layers, faults (shared width halved, centre tap lead opened, line bias resistor shorted, two entries each for the last two); the switching, quiescent and powerup benches run on the schematic with `signoff sim --schematic` until the driver is drawn, and the p1db and linebias rows wait for their benches |
 
 The variants drawn by designs/primitives.tcl:
 
@@ -302,3 +328,5 @@ The shunt cells are signed off on make pex's netlist, the bias resistors and cap
 benches/sparams.sp measures gintar_spst with 50 ohm ports, one instance in the pass state (ctl at 0 V, ctl_b at vdd) and one in the block state, both fed from sources until the driver exists. An AC sweep of 29 points from 5.15 to 5.85 GHz drives the input ports, and a second one drives the pass instance's output. benches/sparams_figures.py prints the worst over the band: il_db (largest -20 log|S21| in the pass state), iso_db (smallest in the block state), s11_db and s22_db (largest 20 log|S11| and |S22| in the pass state), the frequency of each, and divider_ua, the current that the pass instance draws from its ctl_b source at the operating point. It fails on a log with a missing, repeated, unparsed or out-of-range line, a sweep off its grid, or an ngspice error. doc/spst_layout.md gives the switch's figures per corner beside those of the schematic.
 
 The spirals are signed off on make pex's netlist. benches/spiral.sp measures spiral_sw and lc at 5.5 GHz: the inductance of the whole winding between its ends with the centre tap open, driven in antiphase (l_nh), the halves as a two-port on the grounded centre tap (lh_nh, k), Q and the resistance of the whole winding (q, r_ohm), and the DC resistance with vdd across it (r_dc_ohm). It runs the whole winding again at 27 and 125 C with the corner's metal (q_27, q_125). The figures of lc carry the prefix lc_. The stretch row spiral_q judges spiral_sw. doc/spiral_model.md gives the model and the figures per corner.
+
+benches/switching.sp drives gintar_spst through gintar_lshift from a logic edge at 5 ns with a 5.5 GHz carrier at 12 dBm, in four transients: the pass and block states held from their own operating points, then one edge each way. benches/switching_figures.py prints t_pass_ns and t_block_ns (from the input's crossing of vddl/2 to 90 % of the envelope's change, the envelope being the carrier's component over a sliding window of one period, with the final envelope from the steady run of the new state), the largest step of the one-period mean at each port, each device's peak Vds while its drain current exceeds 1 % of its largest value, and the two envelopes. It refuses a run coarser than 40 points a carrier period, an input that crosses more than once, an edge that moves no RF and an envelope that never reaches its 90 % level. The drain currents are device probes, which exist on the schematic only, so the bench stops at its probe check on make pex's netlist. benches/quiescent.sp prints the driver's static current alone, outputs unloaded, input low and high (idd_na, the larger), and the switch's own ctl_b current in the pass state (ctlb_ua). benches/powerup.sp ramps vdd to 3.63 V in 1 us with the input high at every corner's process and temperature, and prints the peaks of the rail and ctl, their time above 3.2 V in a 20 us run, and the operating point at 3.63 V where they come to rest. doc/driver.md gives the figures.
