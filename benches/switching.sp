@@ -41,7 +41,11 @@ save all @n.xsw.xm1.nsg13_hv_nmos[ids] @n.xsw.xm2.nsg13_hv_nmos[ids] @n.xsw.xm3.
 * A netlist with one device per finger, as make pex writes it, has no such
 * probe; the run stops here instead of after four transients.
 op
-if length(@n.xsw.xm1.nsg13_hv_nmos[ids]) = 0
+let probed = 0
+if length(@n.xsw.xm1.nsg13_hv_nmos[ids]) > 0
+  let probed = 1
+end
+if probed = 0
   echo "Error: no drain-current probe @n.xsw.xm1.nsg13_hv_nmos[ids] on this netlist"
   quit
 end
