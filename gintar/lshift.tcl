@@ -25,15 +25,9 @@ namespace eval gintar::lshift_rules {
 
 # The sizes of one form, checked: every size the form needs, positive, and
 # no size that the form does not use
-proc gintar::lshift_sizes {path {overrides {}}} {
+proc gintar::lshift_sizes {path} {
     namespace upvar ::gintar::lshift_rules forms forms common common by_form by_form
     set sizes [gintar::read_sizes $path]
-    dict for {key value} $overrides {
-        if {![dict exists $sizes $key] && $key ne "supply_form"} {
-            error "gintar::lshift: unknown size \"$key\", expected one of [join [dict keys $sizes] {, }]"
-        }
-        dict set sizes $key $value
-    }
     if {![dict exists $sizes supply_form]} {
         error "gintar::lshift: $path gives no supply_form"
     }
@@ -49,6 +43,9 @@ proc gintar::lshift_sizes {path {overrides {}}} {
         set value [dict get $sizes $name]
         if {![string is double -strict $value] || $value <= 0} {
             error "gintar::lshift: $name is \"$value\", not a positive number"
+        }
+        if {$name eq "floor_diodes" && $value != int($value)} {
+            error "gintar::lshift: floor_diodes is $value, not a whole number"
         }
     }
     dict for {name value} $sizes {
@@ -86,7 +83,9 @@ proc gintar::lshift_mos {label type drain gate source bulk width length} {
 
 # Equal square plates, repeated, because a subcircuit of our own takes no m=
 proc gintar::lshift_reservoir {label plus minus pf} {
-    set plate_pf [expr {1.5e-3 * $gintar::lshift_rules::plate_max ** 2 + 0.04e-3 * 4 * $gintar::lshift_rules::plate_max}]
+    namespace upvar ::gintar::cblock_rules area_ff area_ff edge_ff edge_ff
+    set side_max $gintar::lshift_rules::plate_max
+    set plate_pf [expr {($area_ff * $side_max ** 2 + $edge_ff * 4 * $side_max) / 1000.0}]
     set count [expr {int(ceil($pf / $plate_pf - 1e-9))}]
     set side [gintar::cmim_side [expr {double($pf) / $count}]]
     set lines {}
@@ -188,7 +187,7 @@ proc gintar::lshift_high_side {sizes} {
     set lines {}
     lappend lines "* floor of the high side, a pmos diode stack below vdd"
     set upper vdd
-    for {set index 1} {$index <= $floor_diodes} {incr index} {
+    for {set index 1} {$index <= int($floor_diodes)} {incr index} {
         set lower [expr {$index == $floor_diodes ? "vn" : "f$index"}]
         lappend lines [gintar::lshift_mos Mf$index hv_pmos $lower $lower $upper $upper $floor_um $floor_length_um]
         set upper $lower

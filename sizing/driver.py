@@ -17,6 +17,8 @@ from sizing import sizes as size_file
 BENCHES = os.path.join(kit.ROOT, "benches")
 if BENCHES not in sys.path:
     sys.path.insert(0, BENCHES)
+import powerup_figures  # noqa: E402
+import rawlog  # noqa: E402
 import switching_figures  # noqa: E402
 
 SIZES = os.path.join(kit.ROOT, "designs", "lshift.sizes")
@@ -146,21 +148,19 @@ def probe(node):
 
 
 def driver_nodes(netlist):
-    nodes = set()
-    for device in devices(netlist):
-        nodes.update((device.drain, device.gate, device.source))
-    return sorted(probe(node) for node in nodes if probe(node) != "0")
+    """Every node a device's drain, gate or source touches, by its name inside the driver."""
+    return {node for device in devices(netlist) for node in (device.drain, device.gate, device.source)}
 
 
 # BENCH
 
-def circuit(corner, driver, sizes, wells, state_source, vdd_source="{vdd}", sense=True):
+def circuit(corner, driver, sizes, wells, state_source, vdd_source="{vdd}", header=True):
     """Switch schematic and driver, ports left to the caller."""
-    lines = [kit.header(corner).rstrip("\n"), driver.rstrip("\n"),
+    lines = [kit.header(corner).rstrip("\n") if header else "", driver.rstrip("\n"),
              switch.netlist(sizes, wells).rstrip("\n"),
              "* DRIVER",
              "Xdrv in ctl ctlbd vddl vdd 0 gintar_lshift",
-             "Vsense ctlbd ctlb 0" if sense else "Rsense ctlbd ctlb 0",
+             "Vsense ctlbd ctlb 0",
              f"Vin in 0 {state_source}",
              f"Vvdd vdd 0 {vdd_source}",
              "Vvddl vddl 0 {vddl}"]
@@ -187,7 +187,7 @@ class Levels:
 def levels(corner, driver, sizes, wells, state, folder):
     """Operating point of driver and switch, no carrier."""
     body = circuit(corner, driver, sizes, wells, STATES[state])
-    rail = "v(xdrv.vr)" if "vr" in driver_nodes_set(driver) else "v(vdd)"
+    rail = "v(xdrv.vr)" if "vr" in driver_nodes(driver) else "v(vdd)"
     deck = (f"driver levels {state} at {corner.name}\n" + body
             + f"Rsource p1 0 50\nRload p2 0 50\n"
             + switch.nodesets(sizes, corner.vdd, state)
@@ -196,10 +196,6 @@ def levels(corner, driver, sizes, wells, state, folder):
     output = kit.run_deck(deck, os.path.join(folder, f"levels_{corner.name}_{state}"), "levels")
     values = numbers(output, "levels", 5)
     return Levels(corner.name, state, values[0], values[1], values[2], values[3], values[4] * 1e6)
-
-
-def driver_nodes_set(driver):
-    return {node for device in devices(driver) for node in (device.drain, device.gate, device.source)}
 
 
 def numbers(output, tag, count):
@@ -245,8 +241,7 @@ def small_signal(corner, driver, sizes, wells, folder):
     """Pass-state loss and block-state isolation with the driver's own levels."""
     figures = {}
     for state in ("pass", "block"):
-        body = circuit(corner, driver, sizes, wells, STATES[state])
-        body = body.replace(kit.header(corner), "")
+        body = circuit(corner, driver, sizes, wells, STATES[state], header=False)
         body += switch.nodesets(sizes, corner.vdd, state)
         sweep = smallsignal.sparams(body, corner, state, os.path.join(folder, f"ac_{corner.name}_{state}"))
         figures.update({f"{state}_{name}": figure.db for name, figure in smallsignal.figures(sweep).items()})
@@ -294,7 +289,7 @@ def terminals(driver):
 
 
 def all_probes(driver):
-    names = set(driver_nodes(driver))
+    names = {probe(node) for node in driver_nodes(driver) if probe(node) != "0"}
     for drain, gate, source in terminals(driver).values():
         names.update(vector for vector in (drain, gate, source) if vector != "0")
     names.update(("v(p1)", "v(p2)", "v(in)", "v(c)", "v(pw1)", "v(pw2)", "v(pw3)"))
@@ -419,38 +414,27 @@ class Powerup:
     ctl_rest_v: float
 
 
-def time_above(times, values, level):
-    """Total time above level, interpolated at every crossing."""
-    times, values = largesignal.checked(times, values)
-    total = 0.0
-    for t0, t1, y0, y1 in zip(times[:-1], times[1:], values[:-1], values[1:]):
-        if y0 > level and y1 > level:
-            total += t1 - t0
-        elif (y0 > level) != (y1 > level):
-            crossing = t0 + (level - y0) * (t1 - t0) / (y1 - y0)
-            total += (t1 - crossing) if y1 > level else (crossing - t0)
-    return total
-
-
 def powerup(corner, driver, sizes, wells, folder, level=POWERUP_LEVEL_V):
-    """vdd ramped to 3.63 V in 1 us in the block state, from all nodes at 0 V."""
-    rail = "v(xdrv.vr)" if "vr" in driver_nodes_set(driver) else "v(vdd)"
+    """vdd ramped to 3.63 V in 1 us in the block state, from all nodes at 0 V, read by the powerup
+    bench's own code."""
+    rail = "v(xdrv.vr)" if "vr" in driver_nodes(driver) else "v(vdd)"
     body = circuit(corner, driver, sizes, wells, "{vddl}", f"pwl(0 0 {POWERUP_RAMP_S:g} {POWERUP_VDD:g})")
     deck = (f"driver power-up at {corner.name}\n" + body + "Rsource p1 0 50\nRload p2 0 50\n"
             + ".options method=gear\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2n {POWERUP_RUN_S:g} uic\nlinearize\nwrdata powerup.txt v(vdd) {rail} v(ctl)\n"
+            + f'echo "powerup_raw level_v {level:g}"\necho "powerup_raw ramp_s {POWERUP_RAMP_S:g}"\n'
+            + f"tran 2n {POWERUP_RUN_S:g} uic\nlinearize\nlet rail = {rail}\nwrdata powerup.txt v(vdd) v(rail) v(ctl)\n"
             + f"alter @vvdd[pwl] = [ 0 {POWERUP_VDD:g} 1 {POWERUP_VDD:g} ]\nop\n"
-            + f'echo "rest $&{rail} $&v(ctl)"\n.endc\n.end\n')
+            + f'echo "powerup_raw rest_v $&{rail} $&v(ctl)"\n.endc\n.end\n')
     run_folder = os.path.join(folder, f"powerup_{corner.name}")
     output = kit.run_deck(deck, run_folder, "powerup")
-    rest = numbers(output, "rest", 2)
-    waves = largesignal.read_waves(os.path.join(run_folder, "powerup.txt"), ["v(vdd)", rail, "v(ctl)"],
-                                   POWERUP_RUN_S)
-    tail = waves.time >= 0.95 * POWERUP_RUN_S
-    return Powerup(corner.name, float(waves[rail].max()), float(waves["v(ctl)"].max()),
-                   time_above(waves.time, waves[rail], level) * 1e9,
-                   time_above(waves.time, waves["v(ctl)"], level) * 1e9,
-                   float(waves[rail][tail].mean()), float(waves["v(ctl)"][tail].mean()), rest[0], rest[1])
+    try:
+        raw = rawlog.read_raw(output, "powerup_raw", powerup_figures.FIELDS)
+        found = powerup_figures.measured(raw, run_folder)
+    except rawlog.BenchError as problem:
+        raise DriverError(str(problem)) from None
+    return Powerup(corner.name, *(found[name] for name in (
+        "rail_peak_v", "ctl_peak_v", "rail_over_ns", "ctl_over_ns", "rail_final_v", "ctl_final_v", "rail_rest_v",
+        "ctl_rest_v")))
 
 
 # PULL-DOWN MARGIN
@@ -499,7 +483,7 @@ def read_sweep(path):
 
 def node_voltages(corner, driver, state, folder):
     """Every node of the driver alone at its operating point, with the supply current it draws."""
-    nodes = sorted(driver_nodes_set(driver) | {device.bulk for device in devices(driver)})
+    nodes = sorted(driver_nodes(driver) | {device.bulk for device in devices(driver)})
     vectors = {node: probe(node) for node in nodes if probe(node) != "0"}
     # echo keeps six digits, too few for the volts across an on device, so wrdata writes them
     deck = (f"driver nodes {state} at {corner.name}\n" + kit.header(corner) + driver

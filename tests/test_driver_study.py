@@ -9,7 +9,6 @@ from sizing import sizes as size_file
 
 SIZES = os.path.join(ROOT, "designs", "lshift.sizes")
 RATED_LENGTH_UM = 0.6           # hv devices that carry channel current at a large drain voltage
-LEVEL_V = 3.2
 
 
 def chosen():
@@ -90,36 +89,6 @@ def test_missing_size_file_is_refused(work):
 
 # MEASUREMENTS
 
-def ramp(peak, rise=1e-6, stop=3e-6, points=3001):
-    """Rises linearly to peak, holds and falls back: a trapezoid with known time above any level."""
-    times = np.linspace(0, stop, points)
-    values = np.interp(times, [0, rise, 2 * rise, stop], [0, peak, peak, 0])
-    return times, values
-
-
-def test_time_above_a_trapezoid():
-    times, values = ramp(3.6)
-    expected = 1e-6 + 2 * 1e-6 * (3.6 - LEVEL_V) / 3.6
-    assert driver.time_above(times, values, LEVEL_V) == pytest.approx(expected, rel=1e-3)
-
-
-def test_time_above_just_past_the_level():
-    over = driver.time_above(*ramp(LEVEL_V + 0.001), LEVEL_V)
-    assert over == pytest.approx(1e-6 + 2e-6 * 0.001 / (LEVEL_V + 0.001), rel=1e-3)
-    assert driver.time_above(*ramp(LEVEL_V - 0.001), LEVEL_V) == 0.0
-
-
-def test_time_above_sums_every_interval():
-    times = np.linspace(0, 4e-6, 4001)
-    values = np.where(((times > 1e-6) & (times < 1.5e-6)) | ((times > 3e-6) & (times < 3.2e-6)), 3.5, 3.0)
-    assert driver.time_above(times, values, LEVEL_V) == pytest.approx(0.7e-6, abs=2e-9)
-
-
-def test_time_above_refuses_time_that_goes_back():
-    with pytest.raises(largesignal.LargeSignalError):
-        driver.time_above([0, 2e-9, 1e-9], [3.3, 3.3, 3.3], LEVEL_V)
-
-
 def waves(columns, stop=10e-9, points=1001):
     times = np.linspace(0, stop, points)
     return largesignal.Waves(times, {name: function(times) for name, function in columns.items()})
@@ -154,3 +123,10 @@ def test_peaks_pick_the_largest_of_one_group():
     assert peaks.largest("driver") == (3.4, "driver Mp1 vgs pass")
     with pytest.raises(driver.DriverError):
         peaks.largest("clamp")
+
+
+def test_fractional_floor_stack_is_refused(work):
+    sizes = driver.form_sizes(chosen(), "split")
+    sizes["floor_diodes"] = 3.5
+    with pytest.raises(driver.DriverError, match="whole number"):
+        driver.write_netlist(sizes, work)

@@ -248,7 +248,7 @@ make pex stops with a message when the top cell lacks a port or line label, when
 
 ## Driver study
 
-`make driver-study` (`build/venv/bin/python -m sizing.driver`) drives the switch's kit-device schematic from the sizing study with each supply form of the driver at every locked corner and prints the tables of doc/driver.md: the levels of ctl, ctl_b and the rail, isolation and loss with the driver's own levels, the static current, the trip points of a DC sweep of the input, the largest |Vgs|, |Vgd| and |Vds| of every device of both blocks at 12 dBm in both states and through both edges, the conducting Vds, the conduction margin and forward bias of the off devices, the switching times and port steps, and the power-up figures. Each measurement that fails is printed as failed with its reason, never as a figure. The driver's netlist is written by the Tcl package itself, run in tclsh, so the study simulates the same subcircuit that `make gds` writes. The switching times are taken by the functions of benches/switching_figures.py. The whole study took 28 minutes on 8 cores and is not part of `make test`. The own tests hold the schematic writer, the study's measurements, a switching time against a hand calculation from the gate feed's time constant and the static current against a second simulation of each device alone (tests/test_driver_study.py, tests/test_driver_hand.py), and the cases of the driver's review (tests/test_driver_review.py, listed misses).
+`make driver-study` (`build/venv/bin/python -m sizing.driver`) drives the switch's kit-device schematic from the sizing study with each supply form of the driver at every locked corner and prints the tables of doc/driver.md: the levels of ctl, ctl_b and the rail, isolation and loss with the driver's own levels, the static current, the trip points of a DC sweep of the input, the largest |Vgs|, |Vgd| and |Vds| of every device of both blocks at 12 dBm in both states and through both edges, the conducting Vds, the conduction margin and forward bias of the off devices, the switching times and port steps, and the power-up figures. Each measurement that fails is printed as failed with its reason, never as a figure. The driver's netlist is written by the Tcl package itself, run in tclsh, so the study simulates the same subcircuit that `make gds` writes. The switching times and the power-up figures are taken by the functions of benches/switching_figures.py and benches/powerup_figures.py. The whole study took 28 minutes on 8 cores and is not part of `make test`. The own tests hold the schematic writer, the study's measurements, a switching time against a hand calculation from the gate feed's time constant and the static current against a second simulation of each device alone (tests/test_driver_study.py, tests/test_driver_hand.py), and the cases of the driver's review (tests/test_driver_review.py, listed misses).
 
 ## Guard ring check
 

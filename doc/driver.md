@@ -150,7 +150,7 @@ The areas are the sum of the devices' W times L and of the MIM plates, before an
 - **Switching time by hand.** To pass, each gate discharges from ctl's high level through its 2 kohm feed and a third share of the output nmos, into its 1 pF bypass and the gate's mean capacitance over the swing (the kit model's cgg), down to the gate level at which AC runs of the switch with the gates held give 90 % of the pass transmission. At tt this is 2619 ohm, 1.70 pF and 0.571 V, so 7.11 ns, against 8.36 ns from the edge run with a -10 dBm carrier, counted from the moment ctl has made 10 % of its change (15 % apart, tests/test_driver_hand.py). To block, the same sum gives 1.81 ns against 3.76 ns. The devices must then also discharge the line from its bias, which the gate feed's time constant does not cover, so that case is a listed miss.
 - **Static current by a second simulation.** At ff_hot each driver device was simulated alone with its four terminals forced to the driver's operating point, and the currents it draws from vdd and vddl were summed: 60.93 nA against 60.93 nA with the input low, 57.57 nA against 57.57 nA with it high. The largest shares are the rail diode's 22.3 nA, which is the bleeder's current, and the leakage of the off sg13_lv pmos of the input stage, up to 21.6 nA at 125 C.
 - **Switching bench.** `signoff sim signoff/spst.toml switching --schematic` on the same driver and the switch's own schematic gives t_pass 7.60 to 10.69 ns and t_block 2.97 to 8.78 ns, within 0.15 ns of the study at every corner (its input edge takes 20 ps, the study's 100 ps). The quiescent bench gives 9.57 to 60.93 nA and the powerup bench the same rest values as the study.
-- **Switching measurement.** The study takes t_pass, t_block, the port steps and the conducting Vds with the functions of benches/switching_figures.py, which its tests hold on ideal circuits (an AM carrier with a known exponential envelope in both directions, a step with no carrier, edges just past 50 ns, the logic edge moved in both orders, the 1 % current threshold).
+- **Switching and power-up measurement.** The study takes t_pass, t_block, the port steps and the conducting Vds with the functions of benches/switching_figures.py, and the power-up figures with those of benches/powerup_figures.py, which its tests hold on ideal circuits (an AM carrier with a known exponential envelope in both directions, a step with no carrier, edges just past 50 ns, the logic edge moved in both orders, the 1 % current threshold).
 
 ## Benches
 
