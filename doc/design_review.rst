@@ -151,7 +151,7 @@ After the second review the plan changed: the line follows ctl_b through a divid
      - Line bias at a return loss of 10 dB. A line peak of 1.66 V at 12 dBm needs a ratio of at least 0.559 to keep the line above 0 V at 2.97 V, which gives 3.69 V across the device at 3.63 V. The drains swing more than the ports (1.18 times the incident wave at M1). In the block state the on devices hold 3.63 V on the gate while M1's drain carries 0.155 V of RF, so Vgd reaches about 3.79 V, which a pass-state row never sees.
      - major
      - The ratio is chosen from the peaks at the device nodes. Its lower bound is physical: the off device must not conduct and its drain junction must not be forward biased by more than 0.3 V, at ss_cold and ff_hot. off_stress covers both states at 12 dBm.
-     - Settled on the schematic by the divider scan of the sizing study (doc/sizing.md, make sizing). Ratios from 0.30 to 0.55 meet the 3.3 V rating and the lower bound, and with the divider of 1040 kohm that holds divider_current, a = 0.50 has the largest least margin (0.200 V, conduction at ff_hot). The block state exceeds 3.3 V at tt, ff_cold and sf_cold (up to 3.75 V Vgd), which no ratio changes, gintar:sizing:block_stress. The off_stress row on the extracted switch is not built, gintar:review:13.
+     - Settled on the schematic by the divider scan of the sizing study (doc/sizing.md, make sizing). Ratios from 0.30 to 0.55 meet the 3.3 V rating and the lower bound, and with the divider of 1040 kohm that holds divider_current, a = 0.50 has the largest least margin (0.200 V, conduction at ff_hot). The block state exceeds 3.3 V at tt, ff_cold and sf_cold (up to 3.75 V Vgd), which no ratio changes, gintar:sizing:block_stress. On make pex's netlist through the driver, with 12 dBm held at ff_hot, the drain junctions are forward biased beyond 0.3 V, failing the lower bound, and the off_stress row is not built, gintar:review:13.
    * - 14
      - gintar_spst holds inductor3, so signoff runs the kit's KLayout LVS deck on its GDS. A GDS written by Magic from the .mag has no nSD or EXTBlock on rhigh, so rbias and rdown extract as plain poly and join ctl_b, the centre tap and vss. The deck also drops a poly resistor that lies over nBuLay.
      - minor

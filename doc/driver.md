@@ -31,7 +31,7 @@ The pull-down margin is shown by a DC sweep of the input at every corner (trip c
 | drop | on vr one pmos diode below vdd, bleeder, reservoir | chosen: every figure met at the locked corners |
 | split | ctl as in drop; ctl_b pulled up from vdd itself through a cascoded stack (pull-up gate swinging down to a floor four pmos diodes below vdd, cascodes on the floor and on vr), so ctl_b stays at vdd | every figure met at the locked corners, with ctl_b at vdd and so a larger conduction margin at ff_hot, at the cost of 17 more devices and a second bleeder |
 
-The drop and split forms are our own. We chose drop over split because both meet every figure at the corners, and the split form's only gain, ctl_b at vdd instead of 0.6 to 0.7 V below it, is not needed: the conduction margin and the forward bias of the off devices at ff_hot and ss_cold stay inside their limits with the lower line bias. The drop form has 20 devices, counting the bleeder once, which keeps the layout of the next step small.
+The drop and split forms are our own. We chose drop over split because both meet every figure at the corners, and the split form's only gain, ctl_b at vdd instead of 0.6 to 0.7 V below it, is not needed: the conduction margin and the forward bias of the off devices at ff_hot and ss_cold stay inside their limits with the lower line bias on the schematic. On make pex's netlist the forward bias at ff_hot with 12 dBm held goes beyond 0.3 V. The drop form has 20 devices, counting the bleeder once, which keeps the layout of the next step small.
 
 ## Figures
 
